@@ -1,0 +1,39 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+ERROR_LINE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|unable to open"
+                        r"|undefined parameter|no such vector|could not find a valid modelname", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def run(deck_path, folder, timeout_s=900):
+    deck, folder = Path(deck_path).resolve(), Path(folder)
+    if not deck.is_file():
+        raise NgspiceError(f"{deck}: no such deck")
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        raise NgspiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{deck.name}: ngspice still running after {timeout_s} s") from None
+
+    log = result.stdout
+    (folder / f"{deck.stem}.log").write_text(log)
+
+    # progress lines end in a carriage return, so an error can share a line with them
+    errors = [line.strip() for line in re.split(r"[\r\n]", log) if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        shown = "\n".join(errors[:10]) or log[-2000:]
+        raise NgspiceError(f"{deck.name}: ngspice exit code {result.returncode}\n{shown}")
+    return log

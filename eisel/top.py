@@ -1,0 +1,95 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+NOMINAL = 2
+SENSE_NODES = ("rfin_s", "outp_s", "outn_s", "n1_s", "p1_s", "vbp_s", "vbg_s", "vcn_s", "vcp_s", "vr_s")
+MOS_AREAS = ("ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' "
+             "pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'")
+PINS = ("BIAS_CODE0", "BIAS_CODE1", "BIAS_CODE2", "RF_CODE0", "RF_CODE1", "RF_CODE2",
+        "SENSE_EN", "SENSE_SEL0", "SENSE_SEL1", "SENSE_SEL2", "SENSE_SEL3")
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    """The corner and files that the sign-off tool hands to a command bench."""
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                      os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_HEADER"]),
+                      Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def pin_levels(bias_code, rf_code, sense_en, sense_sel, high):
+    bits = {}
+    for prefix, value, width in (("BIAS_CODE", bias_code, 3), ("RF_CODE", rf_code, 3), ("SENSE_SEL", sense_sel, 4)):
+        for bit in range(width):
+            bits[f"{prefix}{bit}"] = high * (value >> bit & 1)
+    bits["SENSE_EN"] = high * bool(sense_en)
+    return bits
+
+
+def alter_pins(bias_code, rf_code, sense_en, sense_sel, high):
+    return "\n".join(f"alter v{pin.lower()} dc={level:g}"
+                     for pin, level in pin_levels(bias_code, rf_code, sense_en, sense_sel, high).items())
+
+
+def circuit(corner, title, mixer_load=True, tester_load=True):
+    """eisel_top with its bench: supply, reference current, code pins, 50 ohm source and the mixer.
+
+    The same text must open every session that simulates one die, because the mismatch
+    draw follows the order of the devices.
+    """
+    pdk = Path(os.environ["PDK_ROOT"])
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {pdk / CELL_SPICE}",
+        f".include {ROOT / 'build/logic/eisel_ctrl.spice'}",
+        f".include {ROOT / 'spice/eisel_top.spice'}",
+        "",
+        "* SUPPLY AND REFERENCE",
+        "vsup vdd 0 {vdd}",
+        "iref 0 iref 100u",
+        "",
+        "* STATIC PINS THROUGH 1 KOHM",
+    ]
+    for pin in PINS:
+        lines += [f"v{pin.lower()} {pin.lower()}_drive 0 0", f"r{pin.lower()} {pin.lower()}_drive {pin.lower()} 1k noisy=0"]
+    lines += [
+        "",
+        "* 50 OHM SOURCE, DC BLOCK OFF CHIP",
+        "vs src 0 dc 0 ac 2",
+        "rsrc src src_r 50",
+        "cblock src_r rfin 1u",
+        "",
+        "xtop vdd 0 rfin outp outn iref " + " ".join(pin.lower() for pin in PINS) + " sense_out eisel_top",
+    ]
+    if mixer_load:
+        lines += ["", "* PASSIVE MIXER: TWO SWITCHES ON EACH OUTPUT"]
+        for output in ("outp", "outn"):
+            for index in (1, 2):
+                lines += [f"xmix_{output}{index} {output} vdd mix_{output}{index} 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 {MOS_AREAS}",
+                          f"rmix_{output}{index} mix_{output}{index} mix_bias 1k noisy=0"]
+        lines.append("vmix mix_bias 0 0.5")
+    else:
+        lines += ["", "* OUTPUT DC RETURN", "rdc_outp outp 0 1meg noisy=0", "rdc_outn outn 0 1meg noisy=0"]
+    if tester_load:
+        lines += ["", "* TESTER VOLTMETER", "rtester sense_out 0 1meg noisy=0", "ctester sense_out 0 10p"]
+    return "\n".join(lines) + "\n"

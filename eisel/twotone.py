@@ -1,0 +1,33 @@
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+
+def blackman_harris(points):
+    phase = 2 * np.pi * np.arange(points) / (points - 1)
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
+def tone_amplitudes(t, v, freqs, points=None):
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.size < 16 or np.any(np.diff(t) <= 0):
+        raise ValueError("a record needs matching, increasing time points")
+    points = points or 2 * t.size
+
+    # ngspice steps are not uniform, so resample onto an even grid first. A cubic
+    # spline is used because straight lines lose about (2 pi f step)^2 / 8 of each tone.
+    grid = np.linspace(t[0], t[-1], points)
+    resampled = CubicSpline(t, v)(grid)
+    window = blackman_harris(points)
+    record = (resampled - resampled.mean()) * window
+
+    # a windowed DFT evaluated at each tone, off the bin grid if need be
+    return np.array([2 * abs(np.sum(record * np.exp(-2j * np.pi * f * grid))) / np.sum(window)
+                     for f in np.atleast_1d(freqs)])
+
+
+def iip3_dbm(p_in_dbm_per_tone, a_fund, a_im3):
+    fund_lower, fund_upper = a_fund
+    im3_lower, im3_upper = a_im3
+    p_fund_db = 10 * np.log10((fund_lower**2 + fund_upper**2) / 2)
+    p_im3_db = 10 * np.log10((im3_lower**2 + im3_upper**2) / 2)
+    return p_in_dbm_per_tone + (p_fund_db - p_im3_db) / 2

@@ -1,0 +1,53 @@
+// Exhaustive check of eisel_ctrl against an arithmetic reference.
+`timescale 1ns / 1ps
+module tb_eisel_ctrl;
+
+    logic [2:0] bias_code, rf_code;
+    logic       sense_en;
+    logic [3:0] sense_sel;
+    logic [3:0] leg, rf_short;
+    logic [9:0] sel;
+    logic       idle, sense_on;
+
+    eisel_ctrl dut (.*);
+
+    // REFERENCE
+    function automatic logic [3:0] ones(input int count);
+        return 4'((1 << count) - 1);
+    endfunction
+
+    function automatic int trim(input logic [2:0] code);
+        return code > 4 ? 2 : int'(code);
+    endfunction
+
+    logic [3:0] leg_ref, rf_short_ref;
+    logic [9:0] sel_ref;
+    logic       idle_ref;
+    int         mismatches = 0;
+    int         vectors = 0;
+
+    initial begin
+        for (int word = 0; word < 4096; word++) begin
+            {sense_en, sense_sel, rf_code, bias_code} = 12'(word);
+            #1;
+
+            leg_ref      = ones(trim(bias_code));
+            rf_short_ref = ones(4 - trim(rf_code));
+            sel_ref      = (sense_en && sense_sel < 10) ? 10'(1 << sense_sel) : 10'd0;
+            idle_ref     = sel_ref == 0;
+
+            vectors++;
+            if (leg !== leg_ref || rf_short !== rf_short_ref || sel !== sel_ref
+                    || idle !== idle_ref || sense_on !== sense_en) begin
+                mismatches++;
+                if (mismatches <= 10)
+                    $display("mismatch: bias %0d rf %0d en %b sel %0d -> leg %b rf_short %b sel %b idle %b sense_on %b",
+                             bias_code, rf_code, sense_en, sense_sel, leg, rf_short, sel, idle, sense_on);
+            end
+        end
+        $display("vectors = %0d", vectors);
+        $display("mismatches = %0d", mismatches);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from eisel.twotone import iip3_dbm, tone_amplitudes
+
+F1, F2 = 100e6, 101e6
+
+
+def dbm(amplitude, resistance=50.0):
+    return 10 * np.log10(amplitude**2 / (2 * resistance) / 1e-3)
+
+
+def uneven_time(stop, points, seed):
+    # ngspice's own steps are uneven, so the record is too
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, points - 1)
+    return np.concatenate([[0.0], np.cumsum(steps) / steps.sum() * stop])
+
+
+def test_amplitudes_of_known_tones():
+    t = uneven_time(10e-6, 40000, seed=1)
+    v = 0.9 + 0.3 * np.cos(2 * np.pi * F1 * t + 0.4) + 0.02 * np.sin(2 * np.pi * F2 * t)
+    amplitudes = tone_amplitudes(t, v, [F1, F2, 2 * F1 - F2])
+    np.testing.assert_allclose(amplitudes[:2], [0.3, 0.02], rtol=1e-4)
+    assert amplitudes[2] < 1e-6
+
+
+@pytest.mark.parametrize("a1, a2, a3", [(10.0, 2.0, -1.0), (4.0, 0.0, 0.5)])
+def test_iip3_of_a_cubic(a1, a2, a3):
+    amplitude = 0.05
+    t = uneven_time(10e-6, 40000, seed=2)
+    x = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    y = 0.2 + a1 * x + a2 * x**2 + a3 * x**3
+
+    fund = tone_amplitudes(t, y, [F1, F2])
+    im3 = tone_amplitudes(t, y, [2 * F1 - F2, 2 * F2 - F1])
+    np.testing.assert_allclose(im3, 0.75 * abs(a3) * amplitude**3, rtol=2e-3)
+
+    # the input amplitude at which the extrapolated IM3 meets the fundamental
+    iip3_amplitude = np.sqrt(4 / 3 * abs(a1 / a3))
+    assert iip3_dbm(dbm(amplitude), fund, im3) == pytest.approx(dbm(iip3_amplitude), abs=0.2)
+
+
+def test_iip3_averages_both_tones_and_both_products():
+    # equal powers in dB, so a swap of arguments or a lost factor of 2 shows
+    assert iip3_dbm(-30.0, (1.0, 1.0), (0.01, 0.01)) == pytest.approx(-30.0 + 20.0, abs=1e-12)
+    assert iip3_dbm(-30.0, (2.0, 0.0), (0.01, 0.01)) == pytest.approx(-30.0 + 20.0 + 10 * np.log10(2) / 2, abs=1e-12)
+    assert iip3_dbm(-30.0, (1.0, 1.0), (0.02, 0.0)) == pytest.approx(-30.0 + 20.0 - 10 * np.log10(2) / 2, abs=1e-12)
