@@ -49,7 +49,7 @@ def alter_pins(bias_code, rf_code, sense_en, sense_sel, high):
                      for pin, level in pin_levels(bias_code, rf_code, sense_en, sense_sel, high).items())
 
 
-def circuit(corner, title, mixer_load=True, tester_load=True):
+def circuit(corner, title, mixer_load=True, tester_load=True, source=True):
     """eisel_top with its bench: supply, reference current, code pins, 50 ohm source and the mixer.
 
     The same text must open every session that simulates one die, because the mismatch
@@ -72,12 +72,9 @@ def circuit(corner, title, mixer_load=True, tester_load=True):
     ]
     for pin in PINS:
         lines += [f"v{pin.lower()} {pin.lower()}_drive 0 0", f"r{pin.lower()} {pin.lower()}_drive {pin.lower()} 1k noisy=0"]
+    if source:
+        lines += ["", "* 50 OHM SOURCE, DC BLOCK OFF CHIP", "vs src 0 dc 0 ac 2", "rsrc src src_r 50", "cblock src_r rfin 1u"]
     lines += [
-        "",
-        "* 50 OHM SOURCE, DC BLOCK OFF CHIP",
-        "vs src 0 dc 0 ac 2",
-        "rsrc src src_r 50",
-        "cblock src_r rfin 1u",
         "",
         "xtop vdd 0 rfin outp outn iref " + " ".join(pin.lower() for pin in PINS) + " sense_out eisel_top",
     ]

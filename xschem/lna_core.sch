@@ -39,20 +39,20 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l14 lab=gn}
 C {devices/lab_pin.sym} 20 730 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 700 2 0 {name=l16 lab=VSS}
 T {72 x 4 um: main gm, self-biased at OUTN} 60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB1 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 670 2 0 {name=l17 lab=FB}
 C {devices/lab_pin.sym} 400 730 2 0 {name=l18 lab=gn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l19 lab=VSS}
-T {20k: self-bias, far above the RF loads} 440 650 0 0 0.2 0.2 {}
+T {60k: self-bias, far above the RF loads, below-band loop stable} 440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=27.5 L=27.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 2 0 {name=l20 lab=RFIN}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l21 lab=gn}
 T {3 pF: 50 ohm at 1 GHz, 5x the gate} 440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=RB2 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=RB2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 2 0 {name=l22 lab=IBIAS}
 C {devices/lab_pin.sym} 800 -170 2 0 {name=l23 lab=gp}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l24 lab=VSS}
-T {20k: isolates VBP from RF} 840 -250 0 0 0.2 0.2 {}
+T {60k: isolates VBP from RF} 840 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 800 70 2 0 {name=l25 lab=RFIN}
 C {devices/lab_pin.sym} 800 130 2 0 {name=l26 lab=gp}
@@ -81,11 +81,11 @@ C {devices/lab_pin.sym} 1580 -100 0 0 {name=l38 lab=gg}
 C {devices/lab_pin.sym} 1620 -70 2 0 {name=l39 lab=RFIN}
 C {devices/lab_pin.sym} 1620 -100 2 0 {name=l40 lab=VSS}
 T {12 x 1 um: 0.6 mA, 6 x MNB} 1660 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=RB3 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=RB3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -230 2 0 {name=l41 lab=vbg}
 C {devices/lab_pin.sym} 2000 -170 2 0 {name=l42 lab=gg}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l43 lab=VSS}
-T {20k: isolates VBG} 2040 -250 0 0 0.2 0.2 {}
+T {60k: isolates VBG, keeps the gm-boost loop passive at 10 MHz} 2040 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 100 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 70 2 0 {name=l44 lab=FB}
 C {devices/lab_pin.sym} 2000 130 2 0 {name=l45 lab=gg}
