@@ -75,12 +75,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=CON model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1200 -230 2 0 {name=l35 lab=FB}
 C {devices/lab_pin.sym} 1200 -170 2 0 {name=l36 lab=OUTN}
 T {3.6 pF: to the mixer, 45 ohm at 1 GHz} 1240 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN2 L=0.15 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN2 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 2 0 {name=l37 lab=outpi}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l38 lab=gg}
 C {devices/lab_pin.sym} 1620 -70 2 0 {name=l39 lab=RFIN}
 C {devices/lab_pin.sym} 1620 -100 2 0 {name=l40 lab=VSS}
-T {12 x 1 um: 0.6 mA, 6 x MNB} 1660 -150 0 0 0.2 0.2 {}
+T {24 x 1 um: 0.3 mA, 6 x MNB, low density so VBG fits under MPG} 1660 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=RB3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -230 2 0 {name=l41 lab=vbg}
 C {devices/lab_pin.sym} 2000 -170 2 0 {name=l42 lab=gg}
@@ -90,16 +90,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 100 0 0 {name=C3 model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 2000 70 2 0 {name=l44 lab=FB}
 C {devices/lab_pin.sym} 2000 130 2 0 {name=l45 lab=gg}
 T {1 pF: OUTN drives the gate, 5x its cap} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 -400 0 0 {name=RP L=4.57 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 -400 0 0 {name=RP L=10.34 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -430 2 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 1600 -370 2 0 {name=l47 lab=outpi}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l48 lab=VSS}
-T {1.33k: OUTP near 1 V at 0.6 mA} 1640 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 300 0 0 {name=RT L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {2.66k: OUTP near 1 V at 0.3 mA} 1640 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1600 300 0 0 {name=RT L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 2 0 {name=l49 lab=RFIN}
 C {devices/lab_pin.sym} 1600 330 2 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l51 lab=VSS}
-T {750 ohm: RFIN at 0.45 V, Rs/RT noise 0.07} 1640 250 0 0 0.2 0.2 {}
+T {1k: RFIN at 0.3 V, Rs/RT noise 0.05} 1640 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=COP model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -430 2 0 {name=l52 lab=outpi}
 C {devices/lab_pin.sym} 2400 -370 2 0 {name=l53 lab=OUTP}
@@ -128,88 +128,82 @@ C {devices/lab_pin.sym} 380 1300 0 0 {name=l67 lab=vcn}
 C {devices/lab_pin.sym} 420 1330 2 0 {name=l68 lab=yn}
 C {devices/lab_pin.sym} 420 1300 2 0 {name=l69 lab=VSS}
 T {2 x 4 um: MN1C density} 460 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 1600 0 0 {name=RN L=11.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 1600 0 0 {name=RN L=9.21 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 2 0 {name=l70 lab=yn}
 C {devices/lab_pin.sym} 400 1630 2 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l72 lab=VSS}
-T {3k: MN1 drain at 0.3 V} 440 1550 0 0 0.2 0.2 {}
+T {2.4k: MN1 drain at 0.24 V, room for MPN} 440 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPD L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 970 2 0 {name=l73 lab=xp}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l74 lab=xp}
 C {devices/lab_pin.sym} 820 1030 2 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 820 1000 2 0 {name=l76 lab=VDD}
 T {MP1C density, so VCP tracks it} 860 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 1300 0 0 {name=RC L=11.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 1300 0 0 {name=RC L=22.24 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1270 2 0 {name=l77 lab=xp}
 C {devices/lab_pin.sym} 800 1330 2 0 {name=l78 lab=vcp}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l79 lab=VSS}
-T {3k: MP1 source-drain 0.3 V} 840 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MNS L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 2 0 {name=l80 lab=vcp}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l81 lab=vcn}
-C {devices/lab_pin.sym} 820 1630 2 0 {name=l82 lab=ys}
-C {devices/lab_pin.sym} 820 1600 2 0 {name=l83 lab=VSS}
-T {copy of MND: 100 uA out of VCP} 860 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 1900 0 0 {name=RS L=11.8 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1870 2 0 {name=l84 lab=ys}
-C {devices/lab_pin.sym} 800 1930 2 0 {name=l85 lab=VSS}
-C {devices/lab_pin.sym} 780 1900 0 0 {name=l86 lab=VSS}
-T {same as RN} 840 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPG L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 2 0 {name=l87 lab=vbg}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l88 lab=IBIAS}
-C {devices/lab_pin.sym} 1220 1030 2 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 1220 1000 2 0 {name=l90 lab=VDD}
-T {copy of MPB: 100 uA to VBG} 1260 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MNB L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 2 0 {name=l91 lab=vbg}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l92 lab=vbg}
-C {devices/lab_pin.sym} 1220 1330 2 0 {name=l93 lab=vr}
-C {devices/lab_pin.sym} 1220 1300 2 0 {name=l94 lab=VSS}
-T {2 x 1 um: MN2 density, 1/6 of MN2} 1260 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1600 0 0 {name=RBIAS1 L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1570 2 0 {name=l95 lab=vr}
-C {devices/lab_pin.sym} 1200 1630 2 0 {name=l96 lab=rbias1}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l97 lab=VSS}
-T {RBIAS: six RT units in series, 4.5k} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 1600 0 0 {name=RBIAS2 L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 1570 2 0 {name=l98 lab=rbias1}
-C {devices/lab_pin.sym} 1300 1630 2 0 {name=l99 lab=rbias2}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l100 lab=VSS}
+T {5.4k: with RCS sets VCP at 0.18 of the PMOS headroom} 840 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 1600 0 0 {name=RCS L=4.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1570 2 0 {name=l80 lab=vcp}
+C {devices/lab_pin.sym} 800 1630 2 0 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l82 lab=VSS}
+T {1.2k: VCP near 0.1 V at ss, 1.62 V, -40 C, so MP1 stays saturated} 840 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPG L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 2 0 {name=l83 lab=vbg}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l84 lab=IBIAS}
+C {devices/lab_pin.sym} 1220 1030 2 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1220 1000 2 0 {name=l86 lab=VDD}
+T {one MPB finger: 50 uA to VBG} 1260 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MNB L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 2 0 {name=l87 lab=vbg}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l88 lab=vbg}
+C {devices/lab_pin.sym} 1220 1330 2 0 {name=l89 lab=vr}
+C {devices/lab_pin.sym} 1220 1300 2 0 {name=l90 lab=VSS}
+T {4 x 1 um: MN2 density, 1/6 of MN2} 1260 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 1600 0 0 {name=RBIAS1 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1570 2 0 {name=l91 lab=vr}
+C {devices/lab_pin.sym} 1200 1630 2 0 {name=l92 lab=rbias1}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l93 lab=VSS}
+T {RBIAS: six RT units in series, 6k} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 1600 0 0 {name=RBIAS2 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 1570 2 0 {name=l94 lab=rbias1}
+C {devices/lab_pin.sym} 1300 1630 2 0 {name=l95 lab=rbias2}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l96 lab=VSS}
 T {RT unit} 1340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1600 0 0 {name=RBIAS3 L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1570 2 0 {name=l101 lab=rbias2}
-C {devices/lab_pin.sym} 1400 1630 2 0 {name=l102 lab=rbias3}
-C {devices/lab_pin.sym} 1380 1600 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 1600 0 0 {name=RBIAS3 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1570 2 0 {name=l97 lab=rbias2}
+C {devices/lab_pin.sym} 1400 1630 2 0 {name=l98 lab=rbias3}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l99 lab=VSS}
 T {RT unit} 1440 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1500 1600 0 0 {name=RBIAS4 L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 1570 2 0 {name=l104 lab=rbias3}
-C {devices/lab_pin.sym} 1500 1630 2 0 {name=l105 lab=rbias4}
-C {devices/lab_pin.sym} 1480 1600 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 1600 0 0 {name=RBIAS4 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 1570 2 0 {name=l100 lab=rbias3}
+C {devices/lab_pin.sym} 1500 1630 2 0 {name=l101 lab=rbias4}
+C {devices/lab_pin.sym} 1480 1600 0 0 {name=l102 lab=VSS}
 T {RT unit} 1540 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 1600 0 0 {name=RBIAS5 L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1570 2 0 {name=l107 lab=rbias4}
-C {devices/lab_pin.sym} 1600 1630 2 0 {name=l108 lab=rbias5}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l109 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1600 1600 0 0 {name=RBIAS5 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1570 2 0 {name=l103 lab=rbias4}
+C {devices/lab_pin.sym} 1600 1630 2 0 {name=l104 lab=rbias5}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l105 lab=VSS}
 T {RT unit} 1640 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 1600 0 0 {name=RBIAS6 L=2.05 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 1570 2 0 {name=l110 lab=rbias5}
-C {devices/lab_pin.sym} 1700 1630 2 0 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 1680 1600 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1700 1600 0 0 {name=RBIAS6 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 1570 2 0 {name=l106 lab=rbias5}
+C {devices/lab_pin.sym} 1700 1630 2 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1680 1600 0 0 {name=l108 lab=VSS}
 T {RT unit} 1740 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1700 0 0 {name=CDN model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1670 2 0 {name=l113 lab=vcn}
-C {devices/lab_pin.sym} 1600 1730 2 0 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 1600 1670 2 0 {name=l109 lab=vcn}
+C {devices/lab_pin.sym} 1600 1730 2 0 {name=l110 lab=VSS}
 T {2 pF: cascode gate quiet at RF} 1640 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1700 0 0 {name=CDP model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1670 2 0 {name=l115 lab=vcp}
-C {devices/lab_pin.sym} 2000 1730 2 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 2000 1670 2 0 {name=l111 lab=vcp}
+C {devices/lab_pin.sym} 2000 1730 2 0 {name=l112 lab=VSS}
 T {2 pF} 2040 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1700 0 0 {name=CDB model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1670 2 0 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 2400 1730 2 0 {name=l118 lab=IBIAS}
+C {devices/lab_pin.sym} 2400 1670 2 0 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 2400 1730 2 0 {name=l114 lab=IBIAS}
 T {2 pF: VBP follows VDD} 2440 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1700 0 0 {name=CDG model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1670 2 0 {name=l119 lab=vbg}
-C {devices/lab_pin.sym} 2800 1730 2 0 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 2800 1670 2 0 {name=l115 lab=vbg}
+C {devices/lab_pin.sym} 2800 1730 2 0 {name=l116 lab=VSS}
 T {2 pF} 2840 1650 0 0 0.2 0.2 {}

@@ -1,0 +1,44 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from eisel import ngspice, raw, top, twotone
+
+TONES_HZ = (490e6, 510e6)
+PIN_DBM = -25.0
+SETTLE_S = 30e-9
+RECORD_S = 250e-9  # both tones and both products fall on whole cycles, five bins apart
+
+
+def main():
+    corner = top.corner_from_environment()
+    emf = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (PIN_DBM / 10))
+    lower, upper = TONES_HZ
+    text = top.circuit(corner, "Eisel two-tone intermodulation", tester_load=False)
+    text = text.replace("vs src 0 dc 0 ac 2", f"vs src 0 dc 0 sin(0 {emf:.6g} {lower:g})\nvs2 src2 src sin(0 {emf:.6g} {upper:g})")
+    text = text.replace("rsrc src src_r 50", "rsrc src2 src_r 50")
+
+    stop = SETTLE_S + RECORD_S
+    control = [".control", top.alter_pins(top.NOMINAL, top.NOMINAL, False, 15, corner.vdd),
+               f"tran 10p {stop:g} 0 20p", "write twotone.raw v(outp) v(outn)", ".endc", ".end", ""]
+    deck = corner.folder / "twotone.spice"
+    deck.write_text(text + "\n".join(control))
+    ngspice.run(deck, corner.folder)
+
+    plot = raw.read_raw(corner.folder / "twotone.raw").plots[-1]
+    time = np.real(plot.scale)
+    window = time >= SETTLE_S
+    output = np.real(plot["v(outp)"] - plot["v(outn)"])[window]
+    products = (2 * lower - upper, 2 * upper - lower)
+    fundamental = twotone.tone_amplitudes(time[window], output, TONES_HZ)
+    intermod = twotone.tone_amplitudes(time[window], output, products)
+    print(f"fundamental_mv = {fundamental.mean() * 1e3:.4f}")
+    print(f"im3_uv = {intermod.mean() * 1e6:.4f}")
+    print(f"iip3_dbm = {twotone.iip3_dbm(PIN_DBM, fundamental, intermod):.3f}")
+
+
+if __name__ == "__main__":
+    main()
