@@ -77,5 +77,7 @@ op
 ac lin 1 100e6 100e6
 let rf_ratio_code4 = mag(v(xtop.xbank.bank) - v(rfin)) / mag(v(xtop.xbank.bank) - v(xtop.xbank.tap0))
 print rf_ratio_code4
+let rf_trim_span = rf_ratio_code4 / ac1.rf_ratio_code0
+print rf_trim_span
 .endc
 .end

@@ -39,20 +39,20 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l14 lab=gn}
 C {devices/lab_pin.sym} 20 730 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 700 2 0 {name=l16 lab=VSS}
 T {72 x 4 um: main gm, self-biased at OUTN} 60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 670 2 0 {name=l17 lab=FB}
 C {devices/lab_pin.sym} 400 730 2 0 {name=l18 lab=gn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l19 lab=VSS}
-T {60k: self-bias, far above the RF loads, below-band loop stable} 440 650 0 0 0.2 0.2 {}
+T {120k: self-bias, far above the RF loads, keeps the below-band loops passive} 440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=27.5 L=27.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 2 0 {name=l20 lab=RFIN}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l21 lab=gn}
 T {3 pF: 50 ohm at 1 GHz, 5x the gate} 440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=RB2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=RB2 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 2 0 {name=l22 lab=IBIAS}
 C {devices/lab_pin.sym} 800 -170 2 0 {name=l23 lab=gp}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l24 lab=VSS}
-T {60k: isolates VBP from RF} 840 -250 0 0 0.2 0.2 {}
+T {120k: isolates VBP from RF} 840 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 800 70 2 0 {name=l25 lab=RFIN}
 C {devices/lab_pin.sym} 800 130 2 0 {name=l26 lab=gp}
@@ -71,21 +71,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CLN model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1200 370 2 0 {name=l33 lab=ln}
 C {devices/lab_pin.sym} 1200 430 2 0 {name=l34 lab=VSS}
 T {20 pF: keeps OUTN DC free, match at 100 MHz} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=CON model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=CON model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -230 2 0 {name=l35 lab=FB}
 C {devices/lab_pin.sym} 1200 -170 2 0 {name=l36 lab=OUTN}
-T {3.6 pF: to the mixer, 45 ohm at 1 GHz} 1240 -250 0 0 0.2 0.2 {}
+T {7.3 pF: to the mixer, adds output loss at 10 MHz for stability} 1240 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN2 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 2 0 {name=l37 lab=outpi}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l38 lab=gg}
 C {devices/lab_pin.sym} 1620 -70 2 0 {name=l39 lab=RFIN}
 C {devices/lab_pin.sym} 1620 -100 2 0 {name=l40 lab=VSS}
 T {24 x 1 um: 0.3 mA, 6 x MNB, low density so VBG fits under MPG} 1660 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=RB3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=RB3 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -230 2 0 {name=l41 lab=vbg}
 C {devices/lab_pin.sym} 2000 -170 2 0 {name=l42 lab=gg}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l43 lab=VSS}
-T {60k: isolates VBG, keeps the gm-boost loop passive at 10 MHz} 2040 -250 0 0 0.2 0.2 {}
+T {120k: isolates VBG, keeps the gm-boost loop passive at 10 MHz} 2040 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 100 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 70 2 0 {name=l44 lab=FB}
 C {devices/lab_pin.sym} 2000 130 2 0 {name=l45 lab=gg}
@@ -100,10 +100,10 @@ C {devices/lab_pin.sym} 1600 270 2 0 {name=l49 lab=RFIN}
 C {devices/lab_pin.sym} 1600 330 2 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l51 lab=VSS}
 T {1k: RFIN at 0.3 V, Rs/RT noise 0.05} 1640 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=COP model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=COP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -430 2 0 {name=l52 lab=outpi}
 C {devices/lab_pin.sym} 2400 -370 2 0 {name=l53 lab=OUTP}
-T {3.6 pF: to the mixer} 2440 -450 0 0 0.2 0.2 {}
+T {7.3 pF: to the mixer, as CON} 2440 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPB L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 2 0 {name=l54 lab=pb}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l55 lab=IBIAS}
