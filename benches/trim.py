@@ -101,12 +101,13 @@ def main():
     print(f"rf_code = {rf_code}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print("# share of the output noise at 1 GHz, largest first")
+    print("# each device's part of the noise factor at 1 GHz, in units of the source's own noise")
     ranked = sorted(shares.items(), key=lambda item: -item[1])
+    source = shares["rsrc"]
     for device, share in ranked[:SHARES_SHOWN]:
         label = re.sub(r"\W", "_", device)
-        print(f"noise_share_{label} = {share:.4f}")
-    print(f"noise_share_rest = {sum(share for _, share in ranked[SHARES_SHOWN:]):.4f}")
+        print(f"noise_part_{label} = {share / source:.4f}")
+    print(f"noise_part_rest = {sum(share for _, share in ranked[SHARES_SHOWN:]) / source:.4f}")
 
 
 if __name__ == "__main__":

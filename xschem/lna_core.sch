@@ -57,12 +57,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C2 model=cap_mim_m3_1 W=27.5
 C {devices/lab_pin.sym} 800 70 2 0 {name=l25 lab=RFIN}
 C {devices/lab_pin.sym} 800 130 2 0 {name=l26 lab=gp}
 T {3 pF: 50 ohm at 1 GHz} 840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 100 0 0 {name=RLN1 L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 100 0 0 {name=RLN1 L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 70 2 0 {name=l27 lab=FB}
 C {devices/lab_pin.sym} 1200 130 2 0 {name=l28 lab=ln}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l29 lab=VSS}
-T {2 x 200 ohm = 100 ohm: lowers A_N, so NF falls} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1300 100 0 0 {name=RLN2 L=2.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {2 x 320 ohm = 160 ohm: sets A_N for noise cancelling of MN2} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1300 100 0 0 {name=RLN2 L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 70 2 0 {name=l30 lab=FB}
 C {devices/lab_pin.sym} 1300 130 2 0 {name=l31 lab=ln}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l32 lab=VSS}
