@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. Figures come from ngspice on the schematic at the corner named, unless a note says otherwise.
+
+Branch N starved by its own mirror
+----------------------------------
+
+In the first core branch N drew about 1 mA instead of 3 mA. VCP held MP1's drain 0.13 V below VDD, so MP1 sat in triode, and the plain bias diode did not see that drain voltage. We gave the diode a cascode at VCP (MPB with MPBC), so MPB sees MP1's drain voltage, and sized every bias device at the density of the device it copies.
+
+Noise from the bias network
+---------------------------
+
+With the cascode gates undecoupled, MPN, MPB, MPD and the VCP sink together added 0.9 to the noise factor at tt. The noise on VCN and VCP reached the output through the cascodes. Each bias node now has a 2 pF MIM to its rail, and their parts fall under 0.01.
+
+NF above 4 dB with branch N loaded only by the mixer
+----------------------------------------------------
+
+The mixer's 535 ohm was the only load at OUTN, so A_N reached 9 to 15. Branch N's noise then stood against a comparatively small branch-P signal, NF was 4.2 to 5.5 dB at tt, and MN1 alone added 0.7 to 1.3 to the noise factor. An AC-coupled shunt at OUTN (RLN in series with CLN to VSS) sets A_N near 4 to 5. With RLN at 100 ohm the noise factor fell to 2.0 at tt (NF 3.0 dB).
+
+S11 of -8 dB at 100 MHz
+-----------------------
+
+With CLN at 10 pF the shunt at OUTN lifted off below 160 MHz, A_N rose and the input conductance with it. CLN is 20 pF.
+
+Negative input resistance at 10 MHz
+-----------------------------------
+
+The stability bench gave mu = -0.99 at 10 MHz. The real part of Z11 was -8 ohm. C1, C2 and C3 with their 20 kohm bias resistors put corners near 3 and 8 MHz, and below the band the boosted common-gate and the feedback loops turned the input negative. At 60 kohm mu passed at tt (1.003) but gave 0.9999 at ss_hot. RB1, RB2 and RB3 are now 120 kohm and the output coupling caps 7.3 pF (from 3.6 pF), which lowers S22 at 10 MHz. mu is at least 1.009 at every corner. Note that mu stays within 0.02 of 1 at 10 MHz, because the output port is almost lossless there.
+
+Headroom at ss, 1.62 V, -40 C
+-----------------------------
+
+The headroom bench at ss_cold found four core devices out of saturation: the VCP sink MNS (-0.11 V), MPG (-0.06 V), MP1 (-0.04 V) and MPB (-0.02 V). VCP sat at 0.29 V, so the sink, an NMOS over a 3 kohm source resistor, had about 0.03 V across it. PMOS threshold at -40 C and the body effect on MP1C take most of the 1.62 V. The fixes were:
+
+- VCP comes from a resistive divider under the MPD diode (RC 5.4 kohm over RCS 1.2 kohm), which needs no sink transistor and puts VCP near 0.1 V at ss_cold, so MP1 and MPB get about 0.33 V.
+- MN2 runs at a lower density (24 x 1 um at 0.3 mA) and R_T is 1 kohm with RFIN near 0.3 V, so VBG drops and MPG keeps its saturation.
+- RN is 2.4 kohm, which gives MPN 0.2 V of margin.
+
+Still open: every device is saturated at ss_cold, but MP1 (0.117 V), MPB (0.145 V), sensor MPG (0.10 V) and sensor MP1 (0.124 V) sit less than the planned 0.15 V above saturation. At tt, MPBC (0.13 V in the sensor, 0.16 V in the core) and MN1 (0.157 V) are the closest.
+
+S11 of -9.6 dB after the headroom fix
+-------------------------------------
+
+Doubling MN2's width and dropping R_T to 500 ohm took the input conductance to about 40 mS, and Rin to about 25 ohm at ff_cold. We halved MN2's current to 0.3 mA (MPG is one finger, 50 uA) and set R_T to 1 kohm and R_P to 2.66 kohm, which keeps RFIN and OUTP where they were. S11 returned to -13 dB at tt.
+
+Common-gate noise not cancelled
+-------------------------------
+
+After the changes above, MN2 added 0.092 to the noise factor at tt against the 0.05 that the design review asked. A sweep of R_P and RLN showed the residue falling as A_N rises. RLN went from 100 to 160 ohm, and MN2's part is now 0.041 (0.094 at ss_hot).
+
+A floating node after removing a device
+---------------------------------------
+
+While trying the VCP divider on a hand-edited netlist, the wire-load capacitor of the removed source resistor stayed on its node. The operating point failed as a singular matrix, ngspice fell back to a transient operating point, and it gave RFIN at 0.06 V with MN2 in triode. The estimate is regenerated from the schematic by tools/wireload.py, so only the hand-edited copy was hit. Note that the benches print operating points taken from a transient fallback as ordinary values, so a bench log with "Transient op" needs a look.
+
+Feedback bank off by 6.7% at 1 GHz
+----------------------------------
+
+A first bank with W 40 switches read up to 6.7% above target at 1 GHz with RFIN held, and put 156 to 360 fF at RFIN. The switches are W 20, and every segment is trimmed for the on-resistance that its closed switch leaves in parallel at tt.
+
+Still open: at 1 GHz the span of codes against code 2 is 2.3% short at tt. At the other corners the on-resistance leaves the trimmed value, and the error reaches 4.5% at ss_hot and 7.1% at ff_cold (rf_step row). The direction of the trim through the logic holds at every corner (rf_trim_direction).
+
+Sensor reading through the mux
+------------------------------
+
+A sensor node with 20 kohm of source resistance reads 27 mV low into the tester's 1 Mohm, and no passive mux can remove that divider. The switch itself adds under 0.4 mV at tt. We accept it as systematic, because the trim bench reads through the same mux into the same tester load. At ss, 1.62 V, -40 C both devices of a gate are nearly off near 0.9 V in, and the switch adds -25 mV, but the tester reads at 27 C and 1.8 V, where every process corner stays within 0.8 mV of the divider value.
+
+IIP3 fell with the gain
+-----------------------
+
+IIP3 at 500 MHz was -2.2 dBm with the first core and is -7.6 dBm now, as the gain rose from 20 to 22.7 dB with the larger RLN. It is the stretch row and gates nothing.
+
+Tool traps met
+--------------
+
+- Yosys does not expand environment variables in a script, so the Makefile links the kit's Liberty into build/logic first.
+- With trapezoidal integration the mirror's switching bench showed a false 100 nA out of the powered-down sensor leg. The operating point gives 0.7 pA, and gear integration agrees.
+- A vector made in one AC plot is out of reach by its bare name once a later AC run makes a new current plot, so the top bench names it by plot (ac1.rf_ratio_code0).
+- A matched pad's NF equals its loss only at 290 K. At 27 C a 6 dB pad reads 6.11 dB after referral to 290 K, and the pad test checks that.
