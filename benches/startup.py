@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -8,29 +9,51 @@ import numpy as np
 from eisel import ngspice, raw, top
 
 RAMP_S = 1e-6
-STOP_S = 8e-6
+STOP_S = 10e-6
 BAND = 0.02
-WATCHED = ("i(vsup)", "v(xtop.fb)", "v(xtop.xcore.n1)", "v(xtop.outn_s)", "v(xtop.n1_s)")
+WATCHED = ("i(vsup)", "v(rfin)", "v(xtop.fb)", "v(xtop.xcore.n1)", "v(xtop.outn_s)", "v(xtop.n1_s)")
 
 
-def settle_time(time, values):
-    """Time of the last sample outside 2% of the final value, the final value being the last microsecond's mean."""
-    final = values[time >= STOP_S - 1e-6].mean()
+def label(name):
+    return re.sub(r"\W+", "_", name).strip("_")
+
+
+def final_values(corner):
+    """The operating point with the supply up, which every watched quantity must reach."""
+    control = [".control", top.alter_pins(top.NOMINAL, top.NOMINAL, True, 2, corner.vdd), "op"]
+    control += [f"let final_{label(name)} = {name}" for name in WATCHED]
+    control += [f"print final_{label(name)}" for name in WATCHED]
+    deck = corner.folder / "final.spice"
+    deck.write_text(top.circuit(corner, "Eisel operating point") + "\n".join(control + [".endc", ".end", ""]))
+    log = ngspice.run(deck, corner.folder)
+    values = {}
+    for name in WATCHED:
+        found = re.findall(rf"(?m)^final_{label(name)}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise SystemExit(f"the operating point printed no value for {name}")
+        values[name] = float(found[0])
+    return values
+
+
+def settle_time(time, values, final):
+    """Time of the last sample outside 2% of the final value."""
     outside = np.nonzero(np.abs(values - final) > BAND * abs(final))[0]
     if final == 0 or outside.size == 0:
         raise SystemExit("a watched quantity is zero or never moved, so the run shows no start-up")
+    if outside[-1] == time.size - 1:
+        raise SystemExit(f"a watched quantity is still outside {BAND:.0%} of its operating point at {STOP_S:g} s")
     return time[outside[-1]]
 
 
 def main():
     corner = top.corner_from_environment()
-    text = top.circuit(corner, "Eisel start-up", source=True)
+    finals = final_values(corner)
 
     # supply and high pins ramp together from zero
+    text = top.circuit(corner, "Eisel start-up")
     ramp = f"pwl(0 0 {RAMP_S:g} {corner.vdd:g})"
     text = text.replace("vsup vdd 0 {vdd}", f"vsup vdd 0 {ramp}")
-    levels = top.pin_levels(top.NOMINAL, top.NOMINAL, True, 2, 1)
-    for pin, high in levels.items():
+    for pin, high in top.pin_levels(top.NOMINAL, top.NOMINAL, True, 2, 1).items():
         text = text.replace(f"v{pin.lower()} {pin.lower()}_drive 0 0", f"v{pin.lower()} {pin.lower()}_drive 0 {ramp if high else 0}")
 
     control = [".control", f"tran 2n {STOP_S:g} uic", "write startup.raw " + " ".join(WATCHED), ".endc", ".end", ""]
@@ -40,12 +63,11 @@ def main():
 
     plot = raw.read_raw(corner.folder / "startup.raw").plots[-1]
     time = np.real(plot.scale)
-    settled = {name: settle_time(time, np.real(plot[name])) for name in WATCHED}
+    settled = {name: settle_time(time, np.real(plot[name]), finals[name]) for name in WATCHED}
     for name, when in settled.items():
-        label = name.replace("(", "_").replace(")", "").replace(".", "_")
-        print(f"settle_{label}_us = {(when - RAMP_S) * 1e6:.4f}")
+        print(f"settle_{label(name)}_us = {(when - RAMP_S) * 1e6:.4f}")
     print(f"settle_us = {(max(settled.values()) - RAMP_S) * 1e6:.4f}")
-    print(f"idle_current_ma = {-np.real(plot['i(vsup)'])[time >= STOP_S - 1e-6].mean() * 1e3:.4f}")
+    print(f"idle_current_ma = {-finals['i(vsup)'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

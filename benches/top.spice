@@ -37,7 +37,7 @@ rsel3 sel3_drive sel3 1k
 * 50 OHM SOURCE, DC BLOCK OFF CHIP
 vs src 0 dc 0 sin(0 {tone_amplitude} 1e9) ac 2
 rsrc src src_r 50
-cblock src_r rfin 1u
+cblock src_r rfin 1n
 
 xtop vdd 0 rfin outp outn iref bias0 bias1 bias2 rf0 rf1 rf2 en sel0 sel1 sel2 sel3 sense_out eisel_top
 

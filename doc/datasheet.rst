@@ -91,22 +91,22 @@ Performance
      - ff_cold
    * - gain at 1 GHz (dB)
      - at least 13
-     - 22.7
-     - 24.0
-     - 21.8
-     - 23.3
+     - 22.6
+     - 23.9
+     - 21.7
+     - 23.2
    * - NF at 1 GHz (dB)
      - at most 5
-     - 2.88
-     - 2.18
-     - 3.80
-     - 2.05
+     - 2.91
+     - 2.20
+     - 3.85
+     - 2.07
    * - S11, 0.1 to 1 GHz (dB)
      - at most -7
-     - -12.2
-     - -9.96
-     - -14.5
-     - -9.96
+     - -12.4
+     - -9.92
+     - -16.0
+     - -9.86
    * - power, sensor off (mW)
      - at most 20 at tt
      - 7.9
@@ -115,29 +115,35 @@ Performance
      - 9.1
    * - transient gain, whole circuit (dB)
      - at least 13
-     - 22.7
-     - 24.0
-     - 21.8
-     - 23.3
+     - 22.6
+     - 23.9
+     - 21.7
+     - 23.2
    * - mu, 10 MHz to 20 GHz, 25 codes
      - at least 1
-     - 1.012
+     - 1.017
+     - 1.021
      - 1.013
-     - 1.009
-     - 1.016
+     - 1.019
+   * - mu, 1 kHz to 10 MHz, 25 codes
+     - own row, at least 1
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 1.0001
    * - start-up (us)
      - at most 5
-     - 1.87
-     - 1.96
-     - 1.31
-     - 2.55
+     - 1.19
+     - 2.31
+     - 1.03
+     - 1.39
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). Over eight fixed-seed mismatch samples at tt the worst gain is 22.58 dB, NF 2.94 dB and S11 -11.7 dB. IIP3 at 500 MHz is -7.6 dBm at tt (stretch row). The power at ss_cold, ss_hot and ff_cold is printed by the trim bench and not held to a limit.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). Over eight fixed-seed mismatch samples at tt the worst gain is 22.46 dB, NF 2.97 dB and S11 -11.7 dB. IIP3 at 500 MHz is -7.3 dBm at tt (stretch row). The power at ss_cold, ss_hot and ff_cold is printed by the trim bench and not held to a limit.
 
 Noise budget
 ------------
 
-The trim bench lists each device's part of the noise factor at 1 GHz, in units of the source's own noise at the simulation temperature. At tt the parts add to 0.91, and referred to 290 K the noise factor is 1.94 (NF 2.88 dB).
+The trim bench lists each device's part of the noise factor at 1 GHz, in units of the source's own noise at the simulation temperature. At tt the parts add to 0.92, and referred to 290 K the noise factor is 1.95 (NF 2.91 dB).
 
 .. list-table::
    :header-rows: 1
@@ -145,23 +151,25 @@ The trim bench lists each device's part of the noise factor at 1 GHz, in units o
    * - device
      - part
    * - MN1 (branch N NMOS)
-     - 0.478
+     - 0.479
    * - MP1 (branch N PMOS)
      - 0.170
    * - R_T
      - 0.050
    * - MN2 (common gate, cancelled)
-     - 0.041
+     - 0.043
    * - R_P
-     - 0.031
+     - 0.032
    * - feedback bank resistors
      - 0.061
    * - RLN (two halves)
      - 0.041
+   * - RB1
+     - 0.010
    * - the rest, mixer switches included
      - 0.035
 
-MN2's part rises to 0.094 at ss_hot, where the noise factor is 2.40.
+MN2's part rises to 0.098 at ss_hot, where the noise factor is 2.43.
 
 Sensor
 ------
@@ -238,7 +246,7 @@ The tester reads the ten nodes through the mux at 27 C and 1.8 V, into 1 Mohm an
      - 0.285
      - 0.373
 
-The sensor draws about 1 mA when SENSE_EN is high (the start-up bench's idle current, 5.7 mA at tt with the sensor on, against 4.4 mA from the trim bench's power with it off).
+The sensor draws about 0.9 mA when SENSE_EN is high (the start-up bench's operating point, 5.33 mA at tt with the sensor on, against 4.4 mA from the trim bench's power with it off).
 
 Headroom
 --------
@@ -249,5 +257,5 @@ Known limits
 ------------
 
 - The feedback bank's codes are accurate at 10 MHz, but at 1 GHz the span against code 2 is 2.3% short at tt, and the switches' on-resistance moves the codes by up to 7.1% at ff_cold.
-- mu stays within 0.02 of 1 at 10 MHz, where the output coupling caps leave the output port almost lossless.
+- mu stays within 0.02 of 1 at 10 MHz, and within 0.001 at 1 kHz, where the coupling caps leave both ports almost lossless.
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm (27 mV at 20 kohm). It is systematic, because the benches read through the same load.

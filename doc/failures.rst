@@ -23,10 +23,15 @@ S11 of -8 dB at 100 MHz
 
 With CLN at 10 pF the shunt at OUTN lifted off below 160 MHz, A_N rose and the input conductance with it. CLN is 20 pF.
 
-Negative input resistance at 10 MHz
------------------------------------
+Negative input resistance below the band
+----------------------------------------
 
-The stability bench gave mu = -0.99 at 10 MHz. The real part of Z11 was -8 ohm. C1, C2 and C3 with their 20 kohm bias resistors put corners near 3 and 8 MHz, and below the band the boosted common-gate and the feedback loops turned the input negative. At 60 kohm mu passed at tt (1.003) but gave 0.9999 at ss_hot. RB1, RB2 and RB3 are now 120 kohm and the output coupling caps 7.3 pF (from 3.6 pF), which lowers S22 at 10 MHz. mu is at least 1.009 at every corner. Note that mu stays within 0.02 of 1 at 10 MHz, because the output port is almost lossless there.
+The stability bench gave mu = -0.99 at 10 MHz. The real part of Z11 was -8 ohm. C1, C2 and C3 with their 20 kohm bias resistors put corners near 3 and 8 MHz, and below the band the feedback loops turned the input negative. Raising RB1, RB2 and RB3 to 60 kohm and then 120 kohm, with the output coupling caps at 7.3 pF, made the 10 MHz to 20 GHz row pass (1.009 at ss_hot), but only moved the fault below its range: a second look swept from 1 kHz and found mu = -0.9998 near 1 MHz at every corner, with Re(Zin) down to -55 ohm. Trials on one corner showed that RB1, the self-bias resistor from OUTN to MN1's gate, sets it. A large RB1 leaves MN1's local loop with a phase lead that the other paths do not damp. RB1 is now 11 kohm (RB2 and RB3 stay at 120 kohm), and mu is at least 1.013 from 10 MHz to 20 GHz and 1.0001 from 1 kHz to 10 MHz at every corner and code. The stability bench now sweeps from 1 kHz and prints both ranges. Note that mu stays within 0.02 of 1 at 10 MHz and within 0.001 at 1 kHz, because both ports are almost lossless there.
+
+Start-up measured against the bench's DC block
+----------------------------------------------
+
+The start-up bench took the final values from the last microsecond of an 8 us run. The bench's 1 uF DC block charged through 50 ohm for almost a millisecond, so at ss_cold the supply current was still 4.8% off its operating point when the bench reported 1.96 us. The bench now takes every final value from an operating point at the same corner, watches RFIN too, and fails if anything is still outside 2% at the end of the run. The off-chip DC block in every bench is 1 nF (1.6 ohm at 100 MHz), which charges in about a microsecond.
 
 Headroom at ss, 1.62 V, -40 C
 -----------------------------

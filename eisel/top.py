@@ -73,7 +73,8 @@ def circuit(corner, title, mixer_load=True, tester_load=True, source=True):
     for pin in PINS:
         lines += [f"v{pin.lower()} {pin.lower()}_drive 0 0", f"r{pin.lower()} {pin.lower()}_drive {pin.lower()} 1k noisy=0"]
     if source:
-        lines += ["", "* 50 OHM SOURCE, DC BLOCK OFF CHIP", "vs src 0 dc 0 ac 2", "rsrc src src_r 50", "cblock src_r rfin 1u"]
+        # 1 nF is 1.6 ohm at 100 MHz and charges in about a microsecond, so start-up is the IP's own
+        lines += ["", "* 50 OHM SOURCE, DC BLOCK OFF CHIP", "vs src 0 dc 0 ac 2", "rsrc src src_r 50", "cblock src_r rfin 1n"]
     lines += [
         "",
         "xtop vdd 0 rfin outp outn iref " + " ".join(pin.lower() for pin in PINS) + " sense_out eisel_top",

@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l14 lab=gn}
 C {devices/lab_pin.sym} 20 730 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 700 2 0 {name=l16 lab=VSS}
 T {72 x 4 um: main gm, self-biased at OUTN} 60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 700 0 0 {name=RB1 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 670 2 0 {name=l17 lab=FB}
 C {devices/lab_pin.sym} 400 730 2 0 {name=l18 lab=gn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l19 lab=VSS}
-T {120k: self-bias, far above the RF loads, keeps the below-band loops passive} 440 650 0 0 0.2 0.2 {}
+T {11k: self-bias; larger values turn the input negative below the band} 440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=27.5 L=27.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 2 0 {name=l20 lab=RFIN}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l21 lab=gn}

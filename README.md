@@ -22,15 +22,18 @@ Every figure below comes from the schematic with estimated wire loads, in `signo
 
 | row | limit | tt | worst over the corners | source |
 |---|---|---|---|---|
-| transducer gain at 1 GHz | at least 13 dB | 22.7 dB | 21.8 dB (ss_hot) | schematic, trim bench |
-| NF at 1 GHz, from .noise | at most 5 dB | 2.88 dB | 3.80 dB (ss_hot) | schematic, trim bench |
-| S11, 0.1 to 1 GHz | at most -7 dB | -12.2 dB | -9.96 dB (ss_cold) | schematic, trim bench |
+| transducer gain at 1 GHz | at least 13 dB | 22.6 dB | 21.7 dB (ss_hot) | schematic, trim bench |
+| NF at 1 GHz, from .noise | at most 5 dB | 2.91 dB | 3.85 dB (ss_hot) | schematic, trim bench |
+| S11, 0.1 to 1 GHz | at most -7 dB | -12.4 dB | -9.86 dB (ff_cold) | schematic, trim bench |
 | power, sensor off | at most 20 mW | 7.9 mW | | schematic, trim bench |
-| gain, NF, S11 over 8 mismatch samples | as above | 22.58 dB, 2.94 dB, -11.7 dB (worst) | | schematic, trim bench |
-| whole circuit in transient, gain at 1 GHz | at least 13 dB | 22.7 dB | 21.8 dB (ss_hot) | schematic, top bench |
-| stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.012 | 1.009 (ss_hot) | schematic, stability bench |
-| start-up after a 1 us ramp | at most 5 us | 1.87 us | 2.55 us (ff_cold) | schematic, startup bench |
-| IIP3 at 500 MHz (stretch) | at least -8 dBm | -7.6 dBm | | schematic, iip3 bench |
+| gain, NF, S11 over 8 mismatch samples (worst) | as above | 22.46 dB, 2.97 dB, -11.7 dB | | schematic, trim bench |
+| whole circuit in transient, gain at 1 GHz | at least 13 dB | 22.6 dB | 21.7 dB (ss_hot) | schematic, top bench |
+| stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.017 | 1.013 (ss_hot) | schematic, stability bench |
+| stability, mu from 1 kHz to 10 MHz (own row) | at least 1 | 1.0001 | 1.0001 | schematic, stability bench |
+| start-up after a 1 us ramp | at most 5 us | 1.19 us | 2.31 us (ss_cold) | schematic, startup bench |
+| IIP3 at 500 MHz (stretch) | at least -8 dBm | -7.3 dBm | | schematic, iip3 bench |
+| feedback trim direction through the logic (own row) | span at least 1.5 | 1.90 | 1.76 (ss_hot) | schematic, top bench |
+| feedback bank step accuracy at 1 GHz (own row) | at most 2% | 2.3% | 7.1% (ff_cold), open | schematic, rf_bank bench |
 | gain FoM, correct picks, model agreement | | not built | | |
 
 The curves are in doc/curves.png, made by `make plots`. The datasheet (doc/datasheet.rst) has the pins, codes, sensor readings and the noise budget. The open items stand in signoff/pending, which CI prints.
@@ -72,15 +75,15 @@ One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corn
 |---|---|---|
 | trim | command | the ten sensor voltages at 27 C and 1.8 V, the codes, gain_db, nf_db, s11_db, power_mw and each device's part of the noise factor |
 | top | deck | gain_db of the whole circuit in transient with a -40 dBm tone; the feedback bank's span from RF code 0 to 4 set through the logic |
-| stability | command | mu_min over 10 MHz to 20 GHz at all 25 codes |
-| startup | command | settle_us after a 1 us supply ramp, with the sensor on |
+| stability | command | mu_min over 10 MHz to 20 GHz and mu_min_below_band over 1 kHz to 10 MHz, at all 25 codes |
+| startup | command | settle_us after a 1 us supply ramp, with the sensor on, against the operating point |
 | iip3 | command | iip3_dbm from a two-tone transient at 490 and 510 MHz |
 | rf_bank | deck | rf_step_error_pct, the feedback bank at each code against code 2 |
 | headroom | command | each core and sensor transistor's margin above saturation; run by hand, no row uses it |
 
 ## Crossing runs
 
-`make crossings` runs the trim, top, stability, startup and rf_bank benches once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, and typical transistors with high and with low passives. Over these six, on the schematic with nominal codes, gain is 21.3 to 23.3 dB, NF 2.29 to 3.81 dB, S11 at most -9.56 dB, mu at least 1.008 and start-up at most 2.50 us. Every row holds except the feedback bank's step accuracy (2.1 to 5.2%), which is open.
+`make crossings` runs the trim, top, stability, startup and rf_bank benches once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, and typical transistors with high and with low passives. Over these six, on the schematic with nominal codes, gain is 21.2 to 23.2 dB, NF 2.33 to 3.85 dB, S11 at most -9.48 dB, mu at least 1.010 (and 1.0001 below 10 MHz) and start-up at most 1.61 us. Every row holds except the feedback bank's step accuracy (2.1 to 5.2%), which is open.
 
 ## Not done yet
 
