@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who got only the requirements and the plan. A second reading of the plan against the requirements followed, and the as-built changes to the plan got the same review once the schematic worked at every corner. The tables keep each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - The common-gate current sink injects its channel noise at RFIN with nothing to cancel it, adding 0.9 to 1.3 to the noise factor.
+     - high
+     - Sink through R_T (res_high_po). R_T is 1 kohm as built, and its part of the noise factor is 0.050 at tt.
+     - nf rows; the trim bench lists each device's part
+   * - A cross-coupled PMOS in branch P has no path to RFIN and multiplies branch N's noise into OUTP.
+     - high
+     - MP2 and its cascode are removed. OUTN drives MN2's gate through C3 (gm boost), and R_P is branch P's load.
+     - nf rows; noise parts in the trim bench
+   * - Equal branch gains leave a residue of MN2's noise once RF supplies part of the match.
+     - medium
+     - The branch gains were set by simulation with RF in place (RLN at 160 ohm sets A_N). MN2's part is 0.043 at tt.
+     - trim bench noise parts at tt, under 0.05
+   * - A bank between OUTN and CFB leaves its NMOS switches nearly off at 0.9 to 1.2 V.
+     - medium
+     - The order is OUTN, CFB, bank, RFIN, so the switches see RFIN's 0.3 V.
+     - rf_bank bench (rf_step row); the step accuracy at 1 GHz is still open
+   * - At ss, 1.62 V, -40 C the self-biased PMOS stacks starve the NMOS devices of headroom.
+     - high
+     - MN1 is the self-biased device and MP1 takes VBP. As built, every core and sensor device is saturated at ss_cold, and four sit 0.10 to 0.145 V above saturation (listed in the design failures).
+     - headroom bench at ss_cold; startup and top rows at ss_cold
+   * - The trim moves gain less than the plan said and barely moves NF, so no code recovers an NF miss.
+     - medium
+     - NF holds its margin without trim (3.85 dB at worst on the schematic with the nominal code).
+     - not yet built: the trim map over all 25 codes in the datasheet
+   * - The network trained at 27 C and 1.8 V would read the sensor at each corner's supply and temperature.
+     - high
+     - The trim bench reads the sensor at 27 C and 1.8 V with the corner's process.
+     - trim bench at every corner; the range flag test comes with the network
+   * - Passive corners moved with the transistors, and fast and hot at low supply was not run.
+     - medium
+     - ss_hot has low R and C, ss_cold and ff_cold high. The other crossings are run once by make crossings.
+     - locked corners; doc/crossings.csv
+   * - The pick rule can return no code.
+     - medium
+     - Pick the code with the largest smallest predicted margin, which always returns one.
+     - not yet built: a pytest case with no code that clears the rows
+   * - CI time rested on an unmeasured calibration cost.
+     - medium
+     - One ngspice session per die that alters the codes.
+     - not yet built: the calibration bench's run time in the README
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - The only configuration is of kind models, which never runs DRC, LVS or the extracted netlist. A drawn core with a DRC error, a swapped cascode or enough wiring at OUTN to cost 10 dB of gain would still pass every RF row.
+     - high
+     - A second configuration of kind analog for the drawn core, bank and sensor, running trim and iip3 on the extracted netlist against the same limits.
+     - not yet built (layout, on the pending list)
+   * - The bank's segments are shorted by closed switches, so a decoder that drives n lines high for RF code n gives 0.7 RF at code 4. Only gain, which has margin, would notice.
+     - medium
+     - eisel_ctrl closes 4-n switches for code n (code 0 gives 0.7 RF, code 4 gives 1.3 RF), as the exhaustive Icarus test checks.
+     - rf_trim_direction row: the bank's resistance at code 4 over code 0, set through the logic pins in the top bench (1.90 at tt; a reversed decoder gives about 0.54)
+   * - The calibration rows would score a network retrained in CI rather than the committed one, so a stale committed network could ship with every row met.
+     - medium
+     - The calibration bench will also score the committed network on the fresh held-out dies and print the worse result.
+     - not yet built (calibration, on the pending list with this rule)
+
+Review of the as-built changes
+------------------------------
+
+The changes were a shunt load at OUTN (RLN with CLN), the common-gate device at 0.3 mA with R_T at 1 kohm, a resistive divider for VCP, larger bias resistors and coupling caps, and the trim bench's two sessions on one netlist text. The review worked cases by hand and confirmed each finding with its own ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - The start-up bench took its final values from the end of an 8 us run, while the bench's 1 uF DC block took almost a millisecond to charge. At ss_cold the supply current was 4.8% off its operating point when the bench reported 1.96 us.
+     - high
+     - Final values come from an operating point at the same corner, RFIN is watched too, and the bench DC block is 1 nF.
+     - startup row (2.31 us at worst)
+   * - Raising the bias resistors to 120 kohm only moved the negative input resistance below 10 MHz. mu was -0.9998 near 1 MHz at every corner.
+     - medium
+     - RB1 at 11 kohm. The stability bench sweeps from 1 kHz.
+     - stability_below_band row (1.0001 at every corner)
+   * - At ff and 85 C, MPBC leaves saturation (-0.03 V at 1.62 V and -0.26 V at 1.98 V, code 2), so MPB and MP1 see different drain voltages and branch N draws 19% more than 36 times I_BIAS at 1.98 V.
+     - low
+     - Open. VCP should follow VDD less the PMOS gate-source voltage by a fixed drop, for example a weak-inversion NMOS sink under the MPD diode and RC.
+     - headroom bench at ff, 85 C; no row yet
+   * - At ss_cold with bias code 4, MPG, MP1 and MPB sit 0.046, 0.062 and 0.094 V above saturation, and at ss_hot with code 0 MN1 sits 0.050 V above it.
+     - low
+     - Open. The headroom bench must run at the codes that the pick can choose.
+     - headroom bench at bias codes 0 and 4; no row yet
+   * - The trim moves NF by about 1 dB at ss_hot (4.62 dB at codes 0 and 0, 3.63 dB at codes 4 and 0), against the plan's claim that it barely moves NF.
+     - low
+     - The pick rule keeps NF margin at the picked code. The network sees only 27 C readings, so NF must hold at every legal code or the pick must be bounded.
+     - not yet built: the trim map over 25 codes and the calibration bench
+
+Not confirmed by the review, and kept as cases to check: a single 1 um finger for the sensor's MNB moves OUTP_s by 0.1 V between two mismatch seeds, which could cost gain FoM; one die at 25 codes costs about 5.5 s, so 560 dies take about 51 CPU minutes; and the two-port mu does not cover a termination on one output alone or in common mode.
