@@ -47,9 +47,11 @@ The curves are in doc/curves.png, made by `make plots`. The datasheet (doc/datas
 ## Commands
 
 ```
-make && signoff run signoff/eisel.toml     # build everything, then the sign-off run
-python3 -m pytest -q tests                 # the measurement code and the logic tests
+python3 -m pip install -r requirements.txt && make && signoff run signoff/eisel.toml
+python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 ```
+
+The first builds everything and signs it off, and the second runs the tests of the measurement code and the logic.
 
 `make` netlists the xschem leaf cells into build/netlist (the view that LVS will read) and build/sim (the same with estimated wire loads, which the benches simulate), and synthesises eisel_ctrl into sky130_fd_sc_hd cells. `.ci/run` installs the Python packages, runs both commands and signs off every configuration in signoff/.
 
