@@ -1,22 +1,22 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures come from ngspice on the schematic at the corner named, unless a note says otherwise.
+Each note gives what failed, the cause and the fix. Figures come from ngspice on the schematic at the corner named, in the project's benches or in exploratory decks run while designing that are not kept, as each note says.
 
 Branch N starved by its own mirror
 ----------------------------------
 
-In the first core branch N drew about 1 mA instead of 3 mA. VCP held MP1's drain 0.13 V below VDD, so MP1 sat in triode, and the plain bias diode did not see that drain voltage. We gave the diode a cascode at VCP (MPB with MPBC), so MPB sees MP1's drain voltage, and sized every bias device at the density of the device it copies.
+In the first exploratory deck of the core, branch N drew about 1 mA instead of 3 mA. VCP held MP1's drain 0.13 V below VDD, so MP1 sat in triode, and the plain bias diode did not see that drain voltage. We gave the diode a cascode at VCP (MPB with MPBC), so MPB sees MP1's drain voltage, and sized every bias device at the density of the device it copies.
 
 Noise from the bias network
 ---------------------------
 
-With the cascode gates undecoupled, MPN, MPB, MPD and the VCP sink together added 0.9 to the noise factor at tt. The noise on VCN and VCP reached the output through the cascodes. Each bias node now has a 2 pF MIM to its rail, and their parts fall under 0.01.
+In the same exploratory deck, with the cascode gates undecoupled, MPN, MPB, MPD and the VCP sink together added 0.9 to the noise factor at tt. The noise on VCN and VCP reached the output through the cascodes. Each bias node now has a 2 pF MIM to its rail, and their parts fall under 0.01.
 
 NF above 4 dB with branch N loaded only by the mixer
 ----------------------------------------------------
 
-The mixer's 535 ohm was the only load at OUTN, so A_N reached 9 to 15. Branch N's noise then stood against a comparatively small branch-P signal, NF was 4.2 to 5.5 dB at tt, and MN1 alone added 0.7 to 1.3 to the noise factor. An AC-coupled shunt at OUTN (RLN in series with CLN to VSS) sets A_N near 4 to 5. With RLN at 100 ohm the noise factor fell to 2.0 at tt (NF 3.0 dB).
+In the exploratory deck the mixer's 535 ohm was the only load at OUTN, so A_N reached 9 to 15. Branch N's noise then stood against a comparatively small branch-P signal, NF was 4.2 to 5.5 dB at tt, and MN1 alone added 0.7 to 1.3 to the noise factor. An AC-coupled shunt at OUTN (RLN in series with CLN to VSS) sets A_N near 4 to 5. With RLN at 100 ohm the noise factor fell to 2.0 at tt (NF 3.0 dB).
 
 S11 of -8 dB at 100 MHz
 -----------------------
@@ -62,14 +62,14 @@ While trying the VCP divider on a hand-edited netlist, the wire-load capacitor o
 Feedback bank off by 6.7% at 1 GHz
 ----------------------------------
 
-A first bank with W 40 switches read up to 6.7% above target at 1 GHz with RFIN held, and put 156 to 360 fF at RFIN. The switches are W 20, and every segment is trimmed for the on-resistance that its closed switch leaves in parallel at tt.
+In a bank check run while designing (not kept), a first bank with W 40 switches read up to 6.7% above target at 1 GHz with RFIN held, and put 156 to 360 fF at RFIN. The switches are W 20, and every segment is trimmed for the on-resistance that its closed switch leaves in parallel at tt.
 
 Still open: at 1 GHz the span of codes against code 2 is 2.3% short at tt. At the other corners the on-resistance leaves the trimmed value, and the error reaches 4.5% at ss_hot and 7.1% at ff_cold (rf_step row). The direction of the trim through the logic holds at every corner (rf_trim_direction).
 
 Sensor reading through the mux
 ------------------------------
 
-A sensor node with 20 kohm of source resistance reads 27 mV low into the tester's 1 Mohm, and no passive mux can remove that divider. The switch itself adds under 0.4 mV at tt. We accept it as systematic, because the trim bench reads through the same mux into the same tester load. At ss, 1.62 V, -40 C both devices of a gate are nearly off near 0.9 V in, and the switch adds -25 mV, but the tester reads at 27 C and 1.8 V, where every process corner stays within 0.8 mV of the divider value.
+In a mux check run while designing (not kept), a sensor node with 20 kohm of source resistance read 27 mV low into the tester's 1 Mohm, and no passive mux can remove that divider. The switch itself adds under 0.4 mV at tt. We accept it as systematic, because the trim bench reads through the same mux into the same tester load. At ss, 1.62 V, -40 C both devices of a gate are nearly off near 0.9 V in, and the switch adds -25 mV, but the tester reads at 27 C and 1.8 V, where every process corner stays within 0.8 mV of the divider value.
 
 IIP3 fell with the gain
 -----------------------
@@ -80,6 +80,6 @@ Tool traps met
 --------------
 
 - Yosys does not expand environment variables in a script, so the Makefile links the kit's Liberty into build/logic first.
-- With trapezoidal integration the mirror's switching bench showed a false 100 nA out of the powered-down sensor leg. The operating point gives 0.7 pA, and gear integration agrees.
+- With trapezoidal integration a switching check of the mirror, run while designing, showed a false 100 nA out of the powered-down sensor leg. The operating point gives 0.7 pA, and gear integration agrees.
 - A vector made in one AC plot is out of reach by its bare name once a later AC run makes a new current plot, so the top bench names it by plot (ac1.rf_ratio_code0).
 - A matched pad's NF equals its loss only at 290 K. At 27 C a 6 dB pad reads 6.11 dB after referral to 290 K, and the pad test checks that.

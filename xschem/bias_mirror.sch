@@ -20,76 +20,76 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {20 units of W 4 L 4: diode for 100 uA, L 4 for matching and low DIBL} 60 -60 0 0 0 0.2 0.2 {}
+T {20 units of W 4 L 4: diode for 100 uA, L 4 for matching and low DIBL} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MBASE L=4 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail_base}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {14 units: base leg, 70 uA} 460 -60 0 0 0 0.2 0.2 {}
+T {14 units: base leg, 70 uA} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=SBASE L=0.15 W=14 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l9 lab=IBIAS}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l11 lab=tail_base}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 lab=VSS}
-T {always on, matches the drop of the leg switches} 460 -260 0 0 0 0.2 0.2 {}
+T {always on, matches the drop of the leg switches} 460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MLEG0 L=4 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l13 lab=tail0}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=IREF}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l16 lab=VSS}
-T {3 units: leg 0, 15 uA} 860 -60 0 0 0 0.2 0.2 {}
+T {3 units: leg 0, 15 uA} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=SLEG0 L=0.15 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l17 lab=IBIAS}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l18 lab=LEG0}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l19 lab=tail0}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l20 lab=VSS}
-T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 860 -260 0 0 0 0.2 0.2 {}
+T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 860 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MLEG1 L=4 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=tail1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=VSS}
-T {3 units: leg 1, 15 uA} 1260 -60 0 0 0 0.2 0.2 {}
+T {3 units: leg 1, 15 uA} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=SLEG1 L=0.15 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l25 lab=IBIAS}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l26 lab=LEG1}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l27 lab=tail1}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l28 lab=VSS}
-T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 1260 -260 0 0 0 0.2 0.2 {}
+T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 1260 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLEG2 L=4 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l29 lab=tail2}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l30 lab=IREF}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l32 lab=VSS}
-T {3 units: leg 2, 15 uA} 1660 -60 0 0 0 0.2 0.2 {}
+T {3 units: leg 2, 15 uA} 1660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=SLEG2 L=0.15 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l33 lab=IBIAS}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l34 lab=LEG2}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l35 lab=tail2}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l36 lab=VSS}
-T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 1660 -260 0 0 0 0.2 0.2 {}
+T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 1660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MLEG3 L=4 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l37 lab=tail3}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l38 lab=IREF}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l40 lab=VSS}
-T {3 units: leg 3, 15 uA} 2060 -60 0 0 0 0.2 0.2 {}
+T {3 units: leg 3, 15 uA} 2060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=SLEG3 L=0.15 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l41 lab=IBIAS}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l42 lab=LEG3}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l43 lab=tail3}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l44 lab=VSS}
-T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 2060 -260 0 0 0 0.2 0.2 {}
+T {drain-side switch, 1 um a unit keeps the drop equal in every leg} 2060 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MSENSE L=4 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l45 lab=tail_sense}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l46 lab=IREF}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l48 lab=VSS}
-T {5 units: sensor leg, 25 uA} 2460 -60 0 0 0 0.2 0.2 {}
+T {5 units: sensor leg, 25 uA} 2460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=SSENSE L=0.15 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -230 0 1 {name=l49 lab=ISENSE}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l50 lab=SENSE_EN}
 C {devices/lab_pin.sym} 2420 -170 0 1 {name=l51 lab=tail_sense}
 C {devices/lab_pin.sym} 2420 -200 0 1 {name=l52 lab=VSS}
-T {power-down switch, 1 um a unit} 2460 -260 0 0 0 0.2 0.2 {}
+T {power-down switch, 1 um a unit} 2460 -260 0 0 0.2 0.2 {}
