@@ -33,12 +33,7 @@ def main():
     deck.write_text(top.circuit(corner, "Eisel saturation margins") + "\n".join(control + [".endc", ".end", ""]))
     log = ngspice.run(deck, corner.folder)
 
-    margins = {}
-    for label, _ in probes:
-        found = re.findall(rf"(?m)^margin_{label}\s*=\s*(\S+)", log)
-        if len(found) != 1:
-            raise SystemExit(f"no margin printed for {label}")
-        margins[label] = float(found[0])
+    margins = {label: ngspice.printed(log, f"margin_{label}") for label, _ in probes}
     for label, volts in sorted(margins.items(), key=lambda item: item[1]):
         print(f"margin_{label}_v = {volts:.4f}")
     worst = min(margins, key=margins.get)

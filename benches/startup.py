@@ -26,13 +26,7 @@ def final_values(corner):
     deck = corner.folder / "final.spice"
     deck.write_text(top.circuit(corner, "Eisel operating point") + "\n".join(control + [".endc", ".end", ""]))
     log = ngspice.run(deck, corner.folder)
-    values = {}
-    for name in WATCHED:
-        found = re.findall(rf"(?m)^final_{label(name)}\s*=\s*(\S+)", log)
-        if len(found) != 1:
-            raise SystemExit(f"the operating point printed no value for {name}")
-        values[name] = float(found[0])
-    return values
+    return {name: ngspice.printed(log, f"final_{label(name)}") for name in WATCHED}
 
 
 def settle_time(time, values, final):

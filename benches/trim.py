@@ -15,13 +15,6 @@ REPORT_HZ = 1e9
 SHARES_SHOWN = 12
 
 
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise SystemExit(f"ngspice printed {name} {len(found)} times, not once")
-    return float(found[0])
-
-
 # SENSOR READOUT
 
 def read_sensor(corner):
@@ -33,7 +26,7 @@ def read_sensor(corner):
     deck = corner.folder / "sensor.spice"
     deck.write_text(top.circuit(corner, "Eisel sensor readout") + "\n".join(control + [".endc", ".end", ""]))
     log = ngspice.run(deck, corner.folder)
-    return np.array([printed(log, f"sense{channel}") for channel in range(len(top.SENSE_NODES))])
+    return np.array([ngspice.printed(log, f"sense{channel}") for channel in range(len(top.SENSE_NODES))])
 
 
 def pick_code(voltages):
@@ -63,7 +56,7 @@ def measure_rf(corner, bias_code, rf_code):
     deck.write_text(top.circuit(corner, "Eisel RF figures") + "\n".join(control))
     log = ngspice.run(deck, corner.folder)
 
-    power_w = -printed(log, "supply_current") * corner.vdd + printed(log, "iref_volts") * 100e-6
+    power_w = -ngspice.printed(log, "supply_current") * corner.vdd + ngspice.printed(log, "iref_volts") * 100e-6
     ac = raw.read_raw(corner.folder / "ac.raw").plots[-1]
     frequency = np.real(ac.scale)
     z_in = ac["v(rfin)"] / -ac["i(vs)"]

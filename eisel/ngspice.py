@@ -37,3 +37,11 @@ def run(deck_path, folder, timeout_s=900):
         shown = "\n".join(errors[:10]) or log[-2000:]
         raise NgspiceError(f"{deck.name}: ngspice exit code {result.returncode}\n{shown}")
     return log
+
+
+def printed(log, name):
+    """The value that a control block printed once as 'name = value'."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise NgspiceError(f"ngspice printed {name} {len(found)} times, not once")
+    return float(found[0])

@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from eisel.ngspice import NgspiceError, run
+from eisel.ngspice import NgspiceError, printed, run
 
 
 def test_start_up_file_and_log(tmp_path, monkeypatch):
@@ -34,3 +34,16 @@ def test_error_line_after_progress_output(tmp_path):
                     ".control\nnoise v(in) vin lin 1 1k 1k 1\nsetplot noise9\n.endc\n.end\n")
     with pytest.raises(NgspiceError, match="no such plot"):
         run(deck, tmp_path)
+
+
+def test_printed_reads_one_value():
+    log = "Doing analysis\nsense3 = 4.500000e-01\nsense30 = 9.9e-01\n"
+    assert printed(log, "sense3") == pytest.approx(0.45)
+    assert printed(log, "sense30") == pytest.approx(0.99)
+
+
+def test_printed_rejects_a_missing_or_repeated_value():
+    with pytest.raises(NgspiceError):
+        printed("sense1 = 1.0\n", "sense2")
+    with pytest.raises(NgspiceError):
+        printed("sense1 = 1.0\nsense1 = 2.0\n", "sense1")
