@@ -18,8 +18,8 @@ def main():
     emf = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (PIN_DBM / 10))
     lower, upper = TONES_HZ
     text = top.circuit(corner, "Eisel two-tone intermodulation", tester_load=False)
-    text = text.replace("vs src 0 dc 0 ac 2", f"vs src 0 dc 0 sin(0 {emf:.6g} {lower:g})\nvs2 src2 src sin(0 {emf:.6g} {upper:g})")
-    text = text.replace("rsrc src src_r 50", "rsrc src2 src_r 50")
+    text = top.replaced(text, "vs src 0 dc 0 ac 2", f"vs src 0 dc 0 sin(0 {emf:.6g} {lower:g})\nvs2 src2 src sin(0 {emf:.6g} {upper:g})")
+    text = top.replaced(text, "rsrc src src_r 50", "rsrc src2 src_r 50")
 
     stop = SETTLE_S + RECORD_S
     control = [".control", top.alter_pins(top.NOMINAL, top.NOMINAL, False, 15, corner.vdd),

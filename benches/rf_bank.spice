@@ -20,7 +20,6 @@ xbank fb rfin s0 s1 s2 s3 0 rf_bank
 
 .control
 let ohms = vector(5)
-let ratio = vector(5)
 let wanted = vector(5)
 let wanted[0] = 0.7
 let wanted[1] = 0.85

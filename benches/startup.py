@@ -46,9 +46,9 @@ def main():
     # supply and high pins ramp together from zero
     text = top.circuit(corner, "Eisel start-up")
     ramp = f"pwl(0 0 {RAMP_S:g} {corner.vdd:g})"
-    text = text.replace("vsup vdd 0 {vdd}", f"vsup vdd 0 {ramp}")
+    text = top.replaced(text, "vsup vdd 0 {vdd}", f"vsup vdd 0 {ramp}")
     for pin, high in top.pin_levels(top.NOMINAL, top.NOMINAL, True, 2, 1).items():
-        text = text.replace(f"v{pin.lower()} {pin.lower()}_drive 0 0", f"v{pin.lower()} {pin.lower()}_drive 0 {ramp if high else 0}")
+        text = top.replaced(text, f"v{pin.lower()} {pin.lower()}_drive 0 0", f"v{pin.lower()} {pin.lower()}_drive 0 {ramp if high else 0}")
 
     control = [".control", f"tran 2n {STOP_S:g} uic", "write startup.raw " + " ".join(WATCHED), ".endc", ".end", ""]
     deck = corner.folder / "startup.spice"

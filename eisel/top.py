@@ -49,6 +49,13 @@ def alter_pins(bias_code, rf_code, sense_en, sense_sel, high):
                      for pin, level in pin_levels(bias_code, rf_code, sense_en, sense_sel, high).items())
 
 
+def replaced(text, old, new):
+    """text with old replaced, failing where old is absent so that a bench never runs the unchanged circuit."""
+    if old not in text:
+        raise SystemExit(f"the bench circuit has no line '{old}' to change")
+    return text.replace(old, new)
+
+
 def circuit(corner, title, mixer_load=True, tester_load=True, source=True):
     """eisel_top with its bench: supply, reference current, code pins, 50 ohm source and the mixer.
 
