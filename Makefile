@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PORTS := VDD VSS RFIN OUTP OUTN IBIAS SHORT0 SHORT1 SHORT2 SHORT3 \
 	RFIN_S OUTP_S OUTN_S N1_S P1_S VBP_S VBG_S VCN_S VCP_S VR_S SENSE_GND SENSE_VDD
 
-.PHONY: all netlists logic layout layout-png plots crossings spread mismatch trim-map clean
+.PHONY: all netlists logic layout layout-png plots crossings spread mismatch trim-map model clean
 
 all: netlists logic layout
 
@@ -87,8 +87,16 @@ mismatch: netlists logic layout
 	$(PYTHON) tools/collect.py samples build/signoff/eisel.sim.trim/spec/values.csv doc/mismatch.csv \
 	  "make mismatch: signoff sim signoff/eisel.toml trim at tt over 100 fixed-seed mismatch samples, extracted core"
 
+# CALIBRATION NETWORK
+# Runs the calibration bench on fresh dies and commits the network that it retrains.
+# The bench itself fails until a network is committed, so its exit status is not used here.
+model: netlists logic layout
+	-signoff sim signoff/eisel.toml calibration --corner tt --samples 0
+	@mkdir -p model
+	cp build/signoff/eisel.sim.calibration/spec/calibration/tt/network.txt model/network.txt
+
 # TRIM MAP
-trim-map: netlists logic
-	signoff sim signoff/eisel_schematic.toml trim_map --corner tt,ss_cold,ss_hot,ff_cold
-	$(PYTHON) tools/collect.py trim-map build/signoff/eisel_schematic.sim.trim_map/spec/trim_map doc/trim_map.csv \
-	  "make trim-map: signoff sim signoff/eisel_schematic.toml trim_map at the four locked corners, schematic with wire loads"
+trim-map: netlists logic layout
+	signoff sim signoff/eisel.toml trim_map --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+	$(PYTHON) tools/collect.py trim-map build/signoff/eisel.sim.trim_map/spec/trim_map doc/trim_map.csv \
+	  "make trim-map: signoff sim signoff/eisel.toml trim_map at the four locked corners, extracted core"

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import trim
-from eisel import dies, ngspice, top
+from eisel import dies, ngspice, session, top
 from eisel.fit import loo_linear_fom
 
 DIE_SEEDS = range(5001, 5031)
@@ -129,8 +129,8 @@ def simulate_die(corner, kit, base, seed):
 
 def main():
     corner = top.corner_from_environment()
-    if (corner.process, corner.vdd, corner.temp) != ("tt", trim.TEST_VDD, trim.TEST_TEMP):
-        raise SystemExit(f"the spread bench runs at the test condition (tt, {trim.TEST_VDD} V, {trim.TEST_TEMP} C), "
+    if (corner.process, corner.vdd, corner.temp) != ("tt", session.TEST_VDD, session.TEST_TEMP):
+        raise SystemExit(f"the spread bench runs at the test condition (tt, {session.TEST_VDD} V, {session.TEST_TEMP} C), "
                          f"not at {corner.name}")
     kit = dies.KitCorners()
     base = corner.header.read_text()
@@ -141,7 +141,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda seed: simulate_die(corner, kit, base, seed), DIE_SEEDS))
 
-    print(f"# {len(results)} dies at tt, {trim.TEST_TEMP} C, {trim.TEST_VDD} V, nominal codes, seeds {DIE_SEEDS.start} to {DIE_SEEDS.stop - 1}")
+    print(f"# {len(results)} dies at tt, {session.TEST_TEMP} C, {session.TEST_VDD} V, nominal codes, seeds {DIE_SEEDS.start} to {DIE_SEEDS.stop - 1}")
     for die, voltages, figures in results:
         print(f"# die {die.seed}: nmos {die.nmos:+.2f} pmos {die.pmos:+.2f} res {die.res:+.2f} cap {die.cap:+.2f} sigma, "
               f"gain {figures['gain_db']:.3f} dB, nf {figures['nf_db']:.3f} dB, s11 {figures['s11_db']:.2f} dB, "

@@ -6,30 +6,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from eisel import bench, ngspice, raw, top
+from eisel import bench, model, ngspice, raw, session, top
 
-TEST_VDD = 1.8
-TEST_TEMP = 27
+ROOT = Path(__file__).resolve().parents[1]
+
+NETWORK = ROOT / "model/network.txt"
+TRIM_MAP = ROOT / "doc/trim_map.csv"
 PARTS_SHOWN = 12
 
 
-# SENSOR READOUT
-
+# SENSOR READOUT AND PICK
 def read_sensor(corner):
     """The ten sensor voltages through the mux, as a tester reads them at 27 C and 1.8 V."""
-    control = [".control", f"option temp={TEST_TEMP}", f"alter vsup dc={TEST_VDD}"]
-    for channel in range(len(top.SENSE_NODES)):
-        control += [top.alter_pins(top.NOMINAL, top.NOMINAL, True, channel, TEST_VDD), "op",
-                    f"let sense{channel} = v(sense_out)", f"print sense{channel}"]
     deck = corner.folder / "sensor.spice"
-    deck.write_text(top.circuit(corner, "Eisel sensor readout") + "\n".join(control + [".endc", ".end", ""]))
-    log = ngspice.run(deck, corner.folder)
-    return np.array([ngspice.printed(log, f"sense{channel}") for channel in range(len(top.SENSE_NODES))])
+    deck.write_text(top.circuit(corner, "Eisel sensor readout") + "\n".join([".control"] + session.readout_lines() + [".endc", ".end", ""]))
+    return session.readings(ngspice.run(deck, corner.folder))
 
 
 def pick_code(voltages):
-    """Nominal codes until the calibration network is committed."""
-    return top.NOMINAL, top.NOMINAL
+    """The committed network's pick, away from every code that the trim map shows near a miss."""
+    network = model.load(NETWORK)
+    return model.pick(network, voltages, model.excluded_codes(TRIM_MAP))
 
 
 # RF FIGURES
@@ -65,15 +62,29 @@ def measure_rf(corner, bias_code, rf_code):
 def main():
     corner = top.corner_from_environment()
     voltages = read_sensor(corner)
-    bias_code, rf_code = pick_code(voltages)
-    figures, parts = measure_rf(corner, bias_code, rf_code)
+    chosen = pick_code(voltages)
 
-    print(f"# sensor read at {TEST_TEMP} C and {TEST_VDD} V, {corner.process} process")
+    # the picked code at the test condition, where the network predicts
+    test_condition = session.test_corner(corner, corner.header, corner.folder / "test_condition")
+    _, simulated = session.run_die(test_condition, [(chosen.bias_code, chosen.rf_code)], "Eisel picked code at the test condition",
+                                   read_sensor=False)
+    simulated = simulated[(chosen.bias_code, chosen.rf_code)]
+
+    figures, parts = measure_rf(corner, chosen.bias_code, chosen.rf_code)
+
+    print(f"# sensor read at {session.TEST_TEMP} C and {session.TEST_VDD} V, {corner.process} process")
     for node, volts in zip(top.SENSE_NODES, voltages):
         print(f"sense_{node} = {volts:.6f}")
-    print("# no calibration network is committed yet, so the nominal codes are applied")
-    print(f"bias_code = {bias_code}")
-    print(f"rf_code = {rf_code}")
+    print(f"# code picked by the committed network, smallest margin {chosen.margin:.2f} RMS errors"
+          + ("" if chosen.margin >= 0 else ", below a limit"))
+    print(f"readings_in_range = {int(chosen.in_range)}")
+    print(f"bias_code = {chosen.bias_code}")
+    print(f"rf_code = {chosen.rf_code}")
+    print(f"pick_margin = {chosen.margin:.4f}")
+    for name in session.FIGURES:
+        print(f"test_{name}_predicted = {chosen.predicted[name]:.4f}")
+        print(f"test_{name} = {simulated[name]:.4f}")
+    print(f"model_gain_error_db = {abs(chosen.predicted['gain_db'] - simulated['gain_db']):.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print("# each device's part of the noise factor at 1 GHz, in units of the source's own noise")

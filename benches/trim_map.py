@@ -14,13 +14,13 @@ def main():
 
     # one session steps through the codes, so every code sees the same die
     control = [".control", "set appendwrite"]
-    for index, (bias_code, rf_code) in enumerate(pairs):
+    for bias_code, rf_code in pairs:
         control += [top.alter_pins(bias_code, rf_code, False, 15, corner.vdd),
                     f"ac dec 20 {bench.BAND_HZ[0]:g} {bench.BAND_HZ[1]:g}",
                     f"write ac.raw v(rfin) i({top.SOURCE}) v(outp) v(outn)",
                     f"noise v(outp,outn) {top.SOURCE} lin 1 {bench.REPORT_HZ:g} {bench.REPORT_HZ:g} 1",
-                    f"setplot noise{index + 1}",
-                    f"write noise.raw onoise_spectrum onoise_{top.SOURCE_RESISTOR}"]
+                    f"write noise.raw onoise_spectrum onoise_{top.SOURCE_RESISTOR}",
+                    "destroy all"]
     control += [".endc", ".end", ""]
     for name in ("ac.raw", "noise.raw"):
         (corner.folder / name).unlink(missing_ok=True)

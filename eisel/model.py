@@ -1,3 +1,4 @@
+import csv
 import math
 import re
 from dataclasses import dataclass
@@ -244,6 +245,48 @@ def pick(model, voltages, excluded=()):
     inside = bool(np.all((voltages >= model.low[:VOLTAGES]) & (voltages <= model.high[:VOLTAGES])))
     return Pick(bias_code=codes[best][0], rf_code=codes[best][1], margin=float(smallest[best]),
                 in_range=inside, predicted={figure: float(predicted[figure][best]) for figure in FIGURES})
+
+
+# TRIM MAP GUARD
+# The trim bench holds every corner to the specification's gain and S11 and to the
+# design's own NF target, which is tighter than the specification's NF.
+CORNER_LIMITS = {"gain_db": (13.0, "min"), "nf_db": (4.3, "max"), "s11_db": (-7.0, "max")}
+
+# About four mismatch sigmas of each figure at tt (0.09 dB, 0.03 dB and 0.7 dB, 100 samples)
+GUARD = {"gain_db": 0.4, "nf_db": 0.15, "s11_db": 3.0}
+TRIM_MAP_COLUMNS = ("corner", "bias_code", "rf_code", *FIGURES, "misses")
+
+
+def excluded_codes(path, limits=CORNER_LIMITS, guard=GUARD):
+    """Every code that the trim map shows missing a limit, or within its guard band, at any corner."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: cannot be read ({error})") from error
+    rows = list(csv.DictReader(line for line in text.splitlines() if line.strip() and not line.startswith("#")))
+    if not rows or tuple(rows[0].keys()) != TRIM_MAP_COLUMNS:
+        raise ModelError(f"{path}: the trim map must have the columns {', '.join(TRIM_MAP_COLUMNS)}")
+
+    seen, excluded = {}, set()
+    for number, row in enumerate(rows, start=1):
+        try:
+            code = (int(row["bias_code"]), int(row["rf_code"]))
+            values = {figure: float(row[figure]) for figure in FIGURES}
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"{path}: row {number} is not a code with three figures ({error})") from error
+        if code[0] not in CODES or code[1] not in CODES or not all(math.isfinite(value) for value in values.values()):
+            raise ModelError(f"{path}: row {number} holds no valid code or a figure that is not finite")
+        seen.setdefault(row["corner"], []).append(code)
+        for figure, (limit, kind) in limits.items():
+            margin = values[figure] - limit if kind == "min" else limit - values[figure]
+            if margin < guard[figure]:
+                excluded.add(code)
+
+    every = sorted((bias, rf) for bias in CODES for rf in CODES)
+    for corner, codes in seen.items():
+        if sorted(codes) != every:
+            raise ModelError(f"{path}: corner {corner} does not hold each of the 25 codes exactly once")
+    return excluded
 
 
 # MODEL FILE
