@@ -1,4 +1,4 @@
-// Exhaustive check of eisel_ctrl against an arithmetic reference.
+// Exhaustive self-checking bench of eisel_ctrl against an arithmetic reference.
 `timescale 1ns / 1ps
 module tb_eisel_ctrl;
 
@@ -16,6 +16,7 @@ module tb_eisel_ctrl;
         return 4'((1 << count) - 1);
     endfunction
 
+    // codes above 4 fall back to nominal
     function automatic int trim(input logic [2:0] code);
         return code > 4 ? 2 : int'(code);
     endfunction
@@ -23,9 +24,10 @@ module tb_eisel_ctrl;
     logic [3:0] leg_ref, rf_short_ref;
     logic [9:0] sel_ref;
     logic       idle_ref;
-    int         mismatches = 0;
+    int         failures = 0;
     int         vectors = 0;
 
+    // SWEEP
     initial begin
         for (int word = 0; word < 4096; word++) begin
             {sense_en, sense_sel, rf_code, bias_code} = 12'(word);
@@ -39,14 +41,14 @@ module tb_eisel_ctrl;
             vectors++;
             if (leg !== leg_ref || rf_short !== rf_short_ref || sel !== sel_ref
                     || idle !== idle_ref || sense_on !== sense_en) begin
-                mismatches++;
-                if (mismatches <= 10)
-                    $display("mismatch: bias %0d rf %0d en %b sel %0d -> leg %b rf_short %b sel %b idle %b sense_on %b",
+                failures++;
+                if (failures <= 10)
+                    $display("# failure: bias %0d rf %0d en %b sel %0d -> leg %b rf_short %b sel %b idle %b sense_on %b",
                              bias_code, rf_code, sense_en, sense_sel, leg, rf_short, sel, idle, sense_on);
             end
         end
         $display("vectors = %0d", vectors);
-        $display("mismatches = %0d", mismatches);
+        $display("failures = %0d", failures);
         $finish;
     end
 

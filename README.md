@@ -42,6 +42,8 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
 | sensor current with SENSE_EN low (own row) | at most 1 uA | 0.005 uA | 0.020 uA (ss_hot) | schematic, sensor bench |
 | sensor node against its core node (own row) | at most 20 mV | 9.2 mV | 11.0 mV (ff_cold) | schematic, sensor bench |
+| eisel_ctrl against its reference, RTL and gate netlist, 4096 vectors | no failure | 0 failures | | logic bench, Icarus |
+| output bits still unknown once the inputs are driven, RTL and gate netlist | none | 0 | | logic bench, Icarus |
 | gain FoM, correct picks, model agreement | | not built | | |
 
 The drawn core is 363.5 by 456.4 um, with zero DRC errors in Magic's full rules and KLayout's deck and an LVS match (doc/layout.png). The datasheet (doc/datasheet.rst) has the pins, codes, the extracted figures against the schematic's, the trim map over 25 codes (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The curves are in doc/curves.png. The open items stand in signoff/pending, which CI prints.
@@ -59,13 +61,13 @@ python3 -m pip install -r requirements.txt && make && signoff run signoff/eisel.
 python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 ```
 
-The first builds everything and signs it off, and the second runs the tests of the measurement code and the logic.
+The first builds everything and signs it off, and the second runs the tests of the measurement code.
 
 `make` netlists the xschem cells into build/netlist (the view that LVS reads) and build/sim (the same with estimated wire loads), draws eisel_core into build/layout with Magic and checks the device count of the GDS, and synthesises eisel_ctrl into sky130_fd_sc_hd cells. `.ci/run` installs the Python packages, runs both commands and signs off every configuration in signoff/.
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/eisel.toml | models | every locked row, on the extracted core; the planted mirror fault |
+| signoff/eisel.toml | models | every locked row, on the extracted core; the planted mirror and logic faults |
 | signoff/eisel_core.toml | analog | the drawn core alone: DRC, LVS, extraction and its gain row; the planted layout fault |
 | signoff/eisel_schematic.toml | models | the design's own rows whose benches probe inside the core, on the schematic cells; no locked limits |
 
@@ -91,7 +93,7 @@ Runs outside CI, whose results are committed:
 | rtl, synth | eisel_ctrl in SystemVerilog and its Yosys script |
 | benches | the sign-off benches and the crossing corners |
 | eisel | Python measurement code: raw files, NF, S11, balance, stability, loops, transients, two-tone, netlist edits, the bench circuit, the die machinery |
-| tests | pytest cases; tests/cases holds the decks they simulate, tests/faults the planted faults |
+| tests | pytest cases; tests/cases holds the decks they simulate, tests/logic the Icarus testbenches of eisel_ctrl, tests/faults the planted faults |
 | tools | wire-load estimate, logic netlister, plot script, figure collector |
 | signoff | the configurations, the locked limits copies and the pending list |
 | doc | datasheet, design review, design failures, trim map, mismatch, spread, crossings, plots |
@@ -106,6 +108,7 @@ Runs outside CI, whose results are committed:
 | startup | main | settle_us after a 1 us supply ramp, with the sensor on, against the operating point |
 | iip3 | main | iip3_dbm from a two-tone transient at 490 and 510 MHz |
 | kick | main | how fast a current kick at RFIN and OUTN dies, at codes 0 and 4; no row, run at ss_cold and ff_cold |
+| logic | main | failures of the RTL and the gate netlist against a reference over all 4096 input vectors, and unknown_outputs, the output bits still unknown once the inputs are driven from unknown; Icarus, no corner |
 | spread | main | the die machinery's own checks, then gain, NF and S11 over 30 dies and a linear fit of gain from the sensor; no row |
 | core | drawn core | gain_db of eisel_core alone into the mixer load |
 | loops | schematic | the phase or gain margin of the gm-boost, bank and self-bias loops at codes 0, 2 and 4 |
@@ -120,4 +123,4 @@ Runs outside CI, whose results are committed:
 
 ## Not done yet
 
-The calibration network and its bench, the logic's self-checking bench, reset test and OpenROAD flow, and the planted faults of the model and the logic are not built. They stand in signoff/pending, with the crossing that misses its balance row.
+The calibration network and its bench, the logic's OpenROAD flow, and the planted fault of the model are not built. They stand in signoff/pending, with the crossing that misses its balance row.
