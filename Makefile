@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PORTS := VDD VSS RFIN OUTP OUTN IBIAS SHORT0 SHORT1 SHORT2 SHORT3 \
 	RFIN_S OUTP_S OUTN_S N1_S P1_S VBP_S VBG_S VCN_S VCP_S VR_S SENSE_GND SENSE_VDD
 
-.PHONY: all netlists logic layout layout-png plots crossings spread mismatch trim-map clean
+.PHONY: all netlists logic flow layout layout-png plots crossings spread mismatch trim-map clean
 
 all: netlists logic layout
 
@@ -42,6 +42,12 @@ build/logic/eisel_ctrl.json build/logic/eisel_ctrl.v &: rtl/eisel_ctrl.sv synth/
 
 build/logic/eisel_ctrl.spice: build/logic/eisel_ctrl.json tools/logic_netlist.py
 	$(PYTHON) tools/logic_netlist.py $< $@
+
+# LOGIC FLOW
+# The flow bench runs the same script in its own folder, so this target only
+# leaves a layout and reports in build/flow to look at.
+flow:
+	flow/run.sh build/flow
 
 # DRAWN CORE
 # The GDS is checked for every device that the script asked for, because the

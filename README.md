@@ -42,6 +42,9 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
 | sensor current with SENSE_EN low (own row) | at most 1 uA | 0.005 uA | 0.020 uA (ss_hot) | schematic, sensor bench |
 | sensor node against its core node (own row) | at most 20 mV | 9.2 mV | 11.0 mV (ff_cold) | schematic, sensor bench |
+| eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
+| eisel_ctrl worst setup or hold slack at ss_n40C_1v60 Liberty, 5% derate | at least 0 ns | 3.70 ns | | flow bench |
+| eisel_ctrl worst setup or hold slack at ff_n40C_1v95 Liberty, 5% derate | at least 0 ns | 4.22 ns | | flow bench |
 | gain FoM, correct picks, model agreement | | not built | | |
 
 The drawn core is 363.5 by 456.4 um, with zero DRC errors in Magic's full rules and KLayout's deck and an LVS match (doc/layout.png). The datasheet (doc/datasheet.rst) has the pins, codes, the extracted figures against the schematic's, the trim map over 25 codes (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The curves are in doc/curves.png. The open items stand in signoff/pending, which CI prints.
@@ -50,6 +53,7 @@ The drawn core is 363.5 by 456.4 um, with zero DRC errors in Magic's full rules 
 
 - `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Yosys (with read_slang), Icarus Verilog, GNU make, and the sky130A kit under `$PDK_ROOT`.
+- OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, run where they are installed.
 - Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (requirements.txt). Every package named in the specification is served, so none is replaced.
 
 ## Commands
@@ -61,7 +65,7 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
 
 The first builds everything and signs it off, and the second runs the tests of the measurement code and the logic.
 
-`make` netlists the xschem cells into build/netlist (the view that LVS reads) and build/sim (the same with estimated wire loads), draws eisel_core into build/layout with Magic and checks the device count of the GDS, and synthesises eisel_ctrl into sky130_fd_sc_hd cells. `.ci/run` installs the Python packages, runs both commands and signs off every configuration in signoff/.
+`make` netlists the xschem cells into build/netlist (the view that LVS reads) and build/sim (the same with estimated wire loads), draws eisel_core into build/layout with Magic and checks the device count of the GDS, and synthesises eisel_ctrl into sky130_fd_sc_hd cells. `make flow` takes eisel_ctrl from RTL through the stock OpenROAD flow on sky130hd into build/flow (flow/run.sh, under a minute on 2 cores). `.ci/run` installs the Python packages, runs both commands and signs off every configuration in signoff/.
 
 | configuration | kind | holds |
 |---|---|---|
@@ -89,6 +93,7 @@ Runs outside CI, whose results are committed:
 | layout | the Magic script of eisel_core, its GDS device count and its picture |
 | spice | eisel_top, the hand-written top level |
 | rtl, synth | eisel_ctrl in SystemVerilog and its Yosys script |
+| flow | the OpenROAD flow's design configuration and constraints for eisel_ctrl, and the script that runs it |
 | benches | the sign-off benches and the crossing corners |
 | eisel | Python measurement code: raw files, NF, S11, balance, stability, loops, transients, two-tone, netlist edits, the bench circuit, the die machinery |
 | tests | pytest cases; tests/cases holds the decks they simulate, tests/faults the planted faults |
@@ -113,6 +118,7 @@ Runs outside CI, whose results are committed:
 | rf_bank | schematic | rf_step_error_pct, the feedback bank at each code against code 2 |
 | sensor | schematic | each sensor node beside its core node, and the sensor's current with SENSE_EN low from a transient |
 | trim_map | schematic | gain, NF and S11 at all 25 codes |
+| flow | main, once | drc_violations after detailed routing, and the worst of setup and hold slack of eisel_ctrl at the slow and fast Liberty corners, each timed alone on the routed block |
 
 ## Crossing runs
 
@@ -120,4 +126,4 @@ Runs outside CI, whose results are committed:
 
 ## Not done yet
 
-The calibration network and its bench, the logic's self-checking bench, reset test and OpenROAD flow, and the planted faults of the model and the logic are not built. They stand in signoff/pending, with the crossing that misses its balance row.
+The calibration network and its bench, the logic's self-checking bench and reset test, and the planted faults of the model and the logic are not built. They stand in signoff/pending, with the crossing that misses its balance row.
