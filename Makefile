@@ -65,10 +65,13 @@ layout-png: build/layout/eisel_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/layout.png
 
 # PLOTS
-# Regenerates the committed doc/curves.png from a fresh trim run at the four corners.
-plots: netlists logic layout
+# Fresh trim runs at the four corners and a fresh calibration run, for the committed
+# curves, trim map, prediction and pass-ratio plots; the trim map plot reads doc/trim_map.csv.
+plots: netlists logic layout layout-png
 	signoff sim signoff/eisel.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0
 	$(PYTHON) tools/plot_curves.py build/signoff/eisel.sim.trim/spec/trim doc/curves.png
+	signoff sim signoff/eisel.toml calibration --corner tt --samples 0
+	$(PYTHON) tools/plot_calibration.py build/signoff/eisel.sim.calibration/spec/calibration/tt doc/trim_map.csv doc
 
 # CROSSINGS
 # Once-off runs at the corner crossings that CI does not cover; the table is committed.

@@ -97,15 +97,18 @@ def score(network, held_out, excluded):
         at = np.all(x[:, -2:] == code, axis=1)
         figures[f"fom_gain_b{code[0]}_r{code[1]}"] = model.fom(predicted["gain_db"][at], targets["gain_db"][at])
 
-    picked, nominal, best, in_range = [], [], [], 0
-    for _, _, voltages, found in held_out:
+    picked, nominal, best, in_range, per_die = [], [], [], 0, []
+    for _, label, voltages, found in held_out:
         chosen = model.pick(network, voltages, excluded)
         in_range += chosen.in_range
         code = (chosen.bias_code, chosen.rf_code)
         ideal = max(session.EVERY_CODE, key=lambda each: simulated_margin(found[each], network.rms_error))
+        row = [label]
         for collected, each in ((picked, code), (nominal, model.NOMINAL), (best, ideal)):
             expected = network.predict(np.array([*voltages, *each]))["gain_db"]
             collected.append((passes(found[each]), abs(expected - found[each]["gain_db"])))
+            row += [f"{each[0]}{each[1]}", int(collected[-1][0]), f"{expected:.4f}", f"{found[each]['gain_db']:.4f}"]
+        per_die.append(row)
 
     dies_passing_best = sum(passed for passed, _ in best)
     if dies_passing_best == 0:
@@ -116,7 +119,15 @@ def score(network, held_out, excluded):
         figures[f"gain_error_db_{name}"] = max(error for _, error in collected)
     figures["gain_error_db"] = figures["gain_error_db_picked"]
     figures["readings_in_range"] = in_range
-    return figures
+    return figures, per_die
+
+
+def write_picks(per_die, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["die"] + [f"{name}_{column}" for name in ("picked", "nominal", "best")
+                                   for column in ("code", "passes", "gain_predicted_db", "gain_db")])
+        writer.writerows(per_die)
 
 
 def codes_only_fom(training, held_out):
@@ -164,7 +175,10 @@ def main():
     model.save(retrained, corner.folder / "network.txt", GENERATOR)
     committed = model.load(trim.NETWORK)
     excluded = model.excluded_codes(trim.TRIM_MAP)
-    scores = {"retrained": score(retrained, held_out, excluded), "committed": score(committed, held_out, excluded)}
+    scores = {}
+    for name, network in (("retrained", retrained), ("committed", committed)):
+        scores[name], per_die = score(network, held_out, excluded)
+        write_picks(per_die, corner.folder / f"picks_{name}.csv")
 
     print(f"# {len(TRAINING_SEEDS)} training dies at five codes, {len(KIT_DIES)} kit-corner dies and "
           f"{len(HELD_OUT_SEEDS)} held-out dies at 25 codes, tt, {session.TEST_TEMP} C, {session.TEST_VDD} V, "

@@ -41,7 +41,7 @@ def measure_rf(corner, bias_code, rf_code):
         f"meas tran iref_volts avg v(iref) from={settle:g} to={stop:g}",
         f"ac dec 20 {bench.BAND_HZ[0]:g} {bench.BAND_HZ[1]:g}",
         f"write ac.raw v(rfin) i({top.SOURCE}) v(outp) v(outn)",
-        f"noise v(outp,outn) {top.SOURCE} lin 1 {bench.REPORT_HZ:g} {bench.REPORT_HZ:g} 1",
+        f"noise v(outp,outn) {top.SOURCE} dec 20 {bench.BAND_HZ[0]:g} {bench.BAND_HZ[1]:g} 1",
         "setplot noise1",
         "write noise.raw all",
         ".endc",

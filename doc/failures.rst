@@ -199,3 +199,17 @@ With the revised circuit on the schematic, the phase error of OUTP against OUTN 
 3. RP and RLN were retuned in the scratch netlist, with the sensor's RP units following RP. The phase error falls only about 1.1 degrees for each quarter of RP taken away, because the mixer's 535 ohm, not RP, sets most of OUTP's node impedance, while the amplitude falls 0.55 dB. Bringing ss_cold under 10 degrees takes RP near 1.2 um, where the amplitude reaches -2.4 to -3.5 dB at the slow corners, and a shorter RLN recovers only about 0.5 dB at a cost in gain and S11 (RP 1.2 um and RLN 1.0 um give -1.9 to -2.5 dB, 5.8 to 9.9 degrees, and S11 of -10.3 dB at ss_hot). No pair met both rows at the four corners, so RP and RLN are unchanged.
 
 4. COP was made smaller, which takes away bottom plate and adds phase lead through its own reactance into the mixer. At two units of 30 um (3.7 pF) ``signoff sim signoff/eisel.toml trim`` on the extraction gave 6.8 to 10.0 degrees, still missing at ss_cold. At two units of 26 um (2.8 pF) it gives 7.0 degrees at tt, 8.6 at ss_cold, 5.2 at ss_hot and 8.2 at ff_cold, with 0.58 to 1.09 dB of amplitude imbalance, and at 100 MHz the outputs stay within 1.33 dB and 5.1 degrees. Gain moved by under 0.1 dB, NF by under 0.04 dB and S11 by under 0.4 dB. COP is 2.8 pF while CON stays 7.3 pF, because OUTN hangs on the low impedance of fb and needs no lead.
+
+Calibration dies on the extracted core
+--------------------------------------
+
+One die at 25 codes (the ten readings, then AC and noise at each code in one ngspice session) took 4.0 s on the schematic and 27.4 s on the extracted core, timed alone on this machine. Magic extracts every finger as a device of its own, so the core's 90 instances become 648 transistors, each with its own mismatch. Each operating point then takes 65 to 190 Newton iterations, and each of the ten readout points 250 to 370, with dynamic gmin stepping. At 560 dies the calibration bench would have taken about 32 minutes on 8 workers.
+
+- KLU takes a quarter off the readout's operating points (4.4 s against 5.3 s for the ten), but ngspice runs noise only on its own solver, and switching solvers at every code cost more than it saved. The readout runs on KLU and the codes on the default solver.
+- A DC sweep of the channel select (the select pins driven from one swept source) took as many iterations as ten separate operating points, so it was not kept. Node sets from a first operating point halved the iterations but took five times as long for each.
+- Each training die is simulated at five codes, one of each bias and each RF code, on a diagonal that moves from die to die, so that each code meets 100 dies. The held-out dies and the kit-corner dies keep all 25 codes. A training die then takes about 9.5 s and a die at 25 codes about 27 s with eight running at once.
+
+Noise plots filled the memory
+-----------------------------
+
+The first run of the calibration bench on eight workers was stopped by the kernel, which killed one ngspice for want of memory. Each noise analysis of the extracted core left a plot of about 150 MB in the session, so a die at 25 codes grew to 4.5 GB. Plots are now destroyed once their vectors are written to the raw files, and a die at 25 codes stays near 220 MB. The trim map bench was changed the same way.

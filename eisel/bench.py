@@ -42,8 +42,9 @@ def trim_figures(corner, ac, spectrum):
     _, s11_worst = rf.worst(rf.s11_db(z_in[band]))
     amplitude_db, phase_deg = rf.balance(v_outp[at], v_outn[at])
 
-    total = abs(spectrum["onoise_spectrum"][0]) ** 2
-    source = abs(spectrum[f"onoise_{top.SOURCE_RESISTOR}"][0]) ** 2
+    noise_at = point_at(np.real(spectrum.scale), REPORT_HZ)
+    total = abs(spectrum["onoise_spectrum"][noise_at]) ** 2
+    source = abs(spectrum[f"onoise_{top.SOURCE_RESISTOR}"][noise_at]) ** 2
     return {
         "gain_db": float(rf.transducer_gain_db(v_outp[at] - v_outn[at], top.SOURCE_EMF)),
         "nf_db": float(rf.noise_figure_db(total, source, corner.temp)),
@@ -55,7 +56,7 @@ def trim_figures(corner, ac, spectrum):
 
 
 def noise_parts(spectrum):
-    """Each device's part of the noise factor at the first point, in units of the source's own noise."""
-    shares = noise.contributions(spectrum)
+    """Each device's part of the noise factor at 1 GHz, in units of the source's own noise."""
+    shares = noise.contributions(spectrum, point_at(np.real(spectrum.scale), REPORT_HZ))
     source = shares[top.SOURCE_RESISTOR]
     return {device: share / source for device, share in sorted(shares.items(), key=lambda item: -item[1])}

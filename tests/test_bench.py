@@ -87,6 +87,16 @@ def test_point_and_band():
         bench.in_band([2e8, 1e9], 1e8, 1e9)
 
 
+def test_noise_figure_is_read_at_1_ghz_of_a_sweep():
+    # five times the device noise at 500 MHz must not move NF or the parts at 1 GHz
+    low, swept = noise_plot(1e-18, 5e-18), noise_plot(1e-18, 1e-18)
+    low.vectors["frequency"] = np.array([5e8])
+    swept.vectors = {name: np.concatenate([low.vectors[name], vector]) for name, vector in swept.vectors.items()}
+    at_one_point = bench.trim_figures(corner_at(27.0), ac_plot(**GOOD), noise_plot(1e-18, 1e-18))["nf_db"]
+    assert bench.trim_figures(corner_at(27.0), ac_plot(**GOOD), swept)["nf_db"] == pytest.approx(at_one_point, abs=1e-12)
+    assert bench.noise_parts(swept) == pytest.approx(bench.noise_parts(noise_plot(1e-18, 1e-18)))
+
+
 # POWER AND NOISE PARTS
 def test_supply_power_counts_the_supply_and_the_reference():
     # ngspice gives -4 mA through a supply that delivers 4 mA

@@ -1,4 +1,6 @@
+import csv
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -320,3 +322,76 @@ def test_model_without_rms_error_is_not_saved(tmp_path):
     x, targets = synthetic_rows(400, 19)
     with pytest.raises(ModelError):
         save(train(x, targets, seed=1, max_evaluations=3), tmp_path / "model.txt", "tests/test_model.py")
+
+
+# TRIM MAP GUARD
+ROOT = Path(__file__).resolve().parents[1]
+EVERY_CODE = [(bias, rf) for bias in range(5) for rf in range(5)]
+
+
+def write_trim_map(path, changes=(), corners=("tt", "ss_hot"), drop=None):
+    # every code comfortably inside the corner limits unless changed: (corner, code, figure, value)
+    lines = ["# made by the test", ",".join(model.TRIM_MAP_COLUMNS)]
+    for corner in corners:
+        for code in EVERY_CODE:
+            if (corner, code) == drop:
+                continue
+            values = {"gain_db": 18.0, "nf_db": 3.0, "s11_db": -15.0}
+            for where, changed, figure, value in changes:
+                if (where, changed) == (corner, code):
+                    values[figure] = value
+            lines.append(f"{corner},{code[0]},{code[1]},{values['gain_db']},{values['nf_db']},{values['s11_db']},")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_guard_keeps_out_misses_and_near_misses_at_any_corner(tmp_path):
+    limits, guard = model.CORNER_LIMITS, model.GUARD
+    changes = [("ss_hot", (0, 0), "gain_db", limits["gain_db"][0] - 1.0),                     # a miss
+               ("ss_hot", (0, 1), "nf_db", limits["nf_db"][0] - guard["nf_db"] / 2),          # inside the band
+               ("tt", (4, 4), "s11_db", limits["s11_db"][0] - guard["s11_db"] / 2),           # other corner
+               ("tt", (3, 3), "gain_db", limits["gain_db"][0] + 2 * guard["gain_db"]),        # outside the band
+               ("ss_hot", (2, 2), "nf_db", limits["nf_db"][0] - 2 * guard["nf_db"])]
+    found = model.excluded_codes(write_trim_map(tmp_path / "map.csv", changes))
+    assert found == {(0, 0), (0, 1), (4, 4)}
+
+
+def test_guard_holds_the_nf_target_not_only_the_specification():
+    assert model.CORNER_LIMITS["nf_db"] == (4.3, "max")
+    assert model.LIMITS["nf_db"] == (5.0, "max")
+
+
+def test_trim_map_with_a_code_missing_or_garbled_is_refused(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.excluded_codes(write_trim_map(tmp_path / "short.csv", drop=("ss_hot", (2, 3))))
+    garbled = write_trim_map(tmp_path / "garbled.csv")
+    garbled.write_text(garbled.read_text().replace("ss_hot,1,1,18.0", "ss_hot,1,1,eighteen"))
+    with pytest.raises(model.ModelError):
+        model.excluded_codes(garbled)
+    with pytest.raises(model.ModelError):
+        model.excluded_codes(tmp_path / "absent.csv")
+
+
+def test_committed_trim_map_keeps_out_every_code_near_a_miss():
+    # read apart from excluded_codes: each row of the committed map against the limits and the band
+    trim_map = ROOT / "doc/trim_map.csv"
+    near = set()
+    with open(trim_map) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            code = (int(row["bias_code"]), int(row["rf_code"]))
+            if (float(row["gain_db"]) < 13.0 + model.GUARD["gain_db"] or float(row["nf_db"]) > 4.3 - model.GUARD["nf_db"]
+                    or float(row["s11_db"]) > -7.0 - model.GUARD["s11_db"]):
+                near.add(code)
+    assert model.excluded_codes(trim_map) == near
+    assert len(near) < 25
+
+
+def test_committed_network_never_picks_a_code_kept_out_by_the_committed_map():
+    network = model.load(ROOT / "model/network.txt")
+    excluded = model.excluded_codes(ROOT / "doc/trim_map.csv")
+    rng = np.random.default_rng(3)
+    low, high = network.low[:10], network.high[:10]
+    for _ in range(200):
+        voltages = low + (high - low) * rng.uniform(-0.1, 1.1, 10)
+        chosen = model.pick(network, voltages, excluded)
+        assert (chosen.bias_code, chosen.rf_code) not in excluded
