@@ -196,3 +196,19 @@ Review of the plan for corners, layout and the model
      - high
      - A fault in the drawn core patches the layout script and rebuilds it. A fault in the mirror or the mux patches its schematic alone.
      - the layout fault (CFB's plates swapped, caught by LVS) and the mirror fault (base leg at L 0.4 um, caught by the power row)
+   * - The locked gain FoM pools all 25 codes, so the spread that the codes make sits in its denominator, and a network that reads nothing from the sensor can pass it.
+     - medium
+     - The calibration bench prints beside the pooled FoM the FoM at each code (spread over the held-out dies at that code) and the pooled FoM of a network that sees the two codes alone.
+     - calibration bench: fom_gain, fom_gain_b0_r0 to fom_gain_b4_r4 and fom_gain_codes_only, on 60 held-out dies at 25 codes on the extracted core
+   * - The pick knows the corners only through a trim map, which was made on the schematic.
+     - medium
+     - The trim map is made on the extracted core (make trim-map). The pick reads it and never returns a code that misses the gain or S11 limit or the NF target, or comes within a guard band of one (0.4 dB of gain, 0.15 dB of NF, 3 dB of S11), at any of the four corners.
+     - pick tests that read the committed trim map and the committed network; the calibration bench and the trim bench apply the same exclusion
+   * - A reading outside the range that the network was trained on would be extrapolated silently, and a shifted sensor would then crash a bench or pass it by chance.
+     - medium
+     - The pick flags any reading outside the training range, and the trim bench prints the flag as a figure with its own row (readings_in_range, at least 1, at every corner and mismatch sample) and still exits normally.
+     - readings_in_range rows; the planted fault with two mux channels wired to each other's inputs, caught by that row
+   * - A committed network that no longer fits the circuit (a circuit change without make model) would go unnoticed if the bench scored only the network that it retrains.
+     - medium
+     - The calibration bench scores the retrained and the committed network on the same freshly simulated held-out dies and prints the worse of the two for each locked figure.
+     - calibration bench: fom_gain, pick_pass_pct and gain_error_db, each with its _retrained and _committed figures
