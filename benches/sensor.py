@@ -5,9 +5,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from eisel import netlist, ngspice, top
 
-# core node that each sensor node copies, in mux channel order; None is a net of eisel_top
+# core node that each sensor node copies, in mux channel order; None is a net of eisel_top,
+# and VR_S, the reference copy's drop across one RT unit below VBP_S, copies no core node
 CORE_NODES = ((None, "rfin"), ("core", "xcore.outpi"), ("core", "fb"), ("core", "xcore.n1"), ("core", "xcore.p1"),
-              (None, "xtop.ibias"), ("core", "xcore.vbg"), ("core", "xcore.vcn"), ("core", "xcore.vcp"), ("core", "xcore.vr"))
+              (None, "xtop.ibias"), ("core", "xcore.vbg"), ("core", "xcore.vcn"), ("core", "xcore.vcp"), ("reading", None))
+INNER_NODES = (("xsensor.rbias_top", "xcore.vr"),)  # sensor nodes off the mux, probed beside their core nodes
 SENSOR_SUPPLIES = {"VDD": "vsensor", "SENSE_VDD": "vstrings"}  # the sensor's own pin and its resistor strings
 ON_S = 2e-6
 STOP_S = 8e-6
@@ -18,37 +20,61 @@ OFF_WINDOW_S = (STOP_S - 2e-6, STOP_S)
 
 # TRACKING
 
-def core_nodes(corner):
-    text = corner.netlist.read_text()
-    return [f"v({top.core_net(text, net) if level else net})" for level, net in CORE_NODES]
+def probe(text, level, net):
+    return f"v({top.core_net(text, net) if level else net})"
 
 
 def tracking(corner):
     """Each sensor node, loaded by the mux and tester with its channel selected, beside its core node."""
     count = len(top.SENSE_NODES)
     if len(CORE_NODES) != count:
-        raise SystemExit("the bench pairs a core node with every sensor node")
-    control = [".control", f"let core = vector({count})", f"let sensor = vector({count})", f"let reading = vector({count})",
+        raise SystemExit("the bench names a core node, or none, for every sensor node")
+    text = corner.netlist.read_text()
+    copies = [(channel, node, probe(text, *CORE_NODES[channel])) for channel, node in enumerate(top.SENSE_NODES)
+              if CORE_NODES[channel][0] != "reading"]
+    inner = [(sensor.split(".")[-1] + "_s", probe(text, "core", sensor), probe(text, "core", core))
+             for sensor, core in INNER_NODES]
+
+    # Vectors made before the first analysis live in the constants plot, which every later plot sees.
+    # The inner nodes follow the ten channels in the sensor and core vectors.
+    size = count + len(inner)
+    control = [".control", f"let sensor = vector({size})", f"let reading = vector({count})", f"let core = vector({size})",
                top.alter_pins(top.NOMINAL, top.NOMINAL, True, 0, corner.vdd), "op"]
-    control += [f"let core[{index}] = {node}" for index, node in enumerate(core_nodes(corner))]
+    control += [f"let core[{channel}] = {core}" for channel, _, core in copies]
+    for index, (_, sensor, core) in enumerate(inner):
+        control += [f"let sensor[{count + index}] = {sensor}", f"let core[{count + index}] = {core}"]
     for channel, node in enumerate(top.SENSE_NODES):
         control += [top.alter_pins(top.NOMINAL, top.NOMINAL, True, channel, corner.vdd), "op",
                     f"let sensor[{channel}] = v(xtop.{node})", f"let reading[{channel}] = v(sense_out)"]
-    control += ["let difference_mv = 1000 * abs(sensor - core)", "let tracking_mv = vecmax(difference_mv)",
-                "let readout_mv = vecmax(1000 * abs(reading - core))"]
-    for index, node in enumerate(top.SENSE_NODES):
-        control += [f"let sensor_{node}_v = sensor[{index}]", f"let core_{node}_v = core[{index}]",
-                    f"let reading_{node}_v = reading[{index}]", f"let difference_{node}_mv = difference_mv[{index}]",
-                    f"print sensor_{node}_v core_{node}_v reading_{node}_v difference_{node}_mv"]
-    control += ["print tracking_mv readout_mv", ".endc", ".end", ""]
+    for channel, node in enumerate(top.SENSE_NODES):
+        control += [f"let sensor_{node}_v = sensor[{channel}]", f"let reading_{node}_v = reading[{channel}]",
+                    f"print sensor_{node}_v reading_{node}_v"]
+    for channel, node, _ in copies:
+        control += [f"let core_{node}_v = core[{channel}]",
+                    f"let difference_{node}_mv = 1000 * abs(sensor[{channel}] - core[{channel}])",
+                    f"let readout_{node}_mv = 1000 * abs(reading[{channel}] - core[{channel}])",
+                    f"print core_{node}_v difference_{node}_mv readout_{node}_mv"]
+    for index, (name, _, _) in enumerate(inner):
+        control += [f"let sensor_{name}_v = sensor[{count + index}]", f"let core_{name}_v = core[{count + index}]",
+                    f"let difference_{name}_mv = 1000 * abs(sensor[{count + index}] - core[{count + index}])",
+                    f"print sensor_{name}_v core_{name}_v difference_{name}_mv"]
+    control += [".endc", ".end", ""]
 
     deck = corner.folder / "tracking.spice"
     deck.write_text(top.circuit(corner, "Eisel sensor beside the core") + "\n".join(control))
     log = ngspice.run(deck, corner.folder)
-    rows = [(node, *(ngspice.printed(log, f"{kind}_{node}_{unit}") for kind, unit in
-                     (("sensor", "v"), ("core", "v"), ("reading", "v"), ("difference", "mv"))))
-            for node in top.SENSE_NODES]
-    return rows, ngspice.printed(log, "tracking_mv"), ngspice.printed(log, "readout_mv")
+    rows = []
+    for channel, node in enumerate(top.SENSE_NODES):
+        compared = CORE_NODES[channel][0] != "reading"
+        rows.append((node, ngspice.printed(log, f"sensor_{node}_v"),
+                     ngspice.printed(log, f"core_{node}_v") if compared else None,
+                     ngspice.printed(log, f"reading_{node}_v"),
+                     ngspice.printed(log, f"difference_{node}_mv") if compared else None))
+    inner_rows = [(name, ngspice.printed(log, f"sensor_{name}_v"), ngspice.printed(log, f"core_{name}_v"),
+                   ngspice.printed(log, f"difference_{name}_mv")) for name, _, _ in inner]
+    differences = [row[4] for row in rows if row[4] is not None] + [row[3] for row in inner_rows]
+    readouts = [ngspice.printed(log, f"readout_{node}_mv") for _, node, _ in copies]
+    return rows, inner_rows, max(differences), max(readouts)
 
 
 # POWER-DOWN
@@ -84,15 +110,22 @@ def supply_current(corner):
 
 def main():
     corner = top.corner_from_environment()
-    rows, worst_mv, readout_mv = tracking(corner)
+    rows, inner_rows, worst_mv, readout_mv = tracking(corner)
     on_ma, off_ua = supply_current(corner)
 
     print(f"# each sensor node beside its core node at {corner.vdd:g} V and {corner.temp:g} C, nominal codes, with its mux reading")
     for node, sensor, core, reading, difference in rows:
         print(f"sensor_{node}_v = {sensor:.5f}")
-        print(f"core_{node}_v = {core:.5f}")
+        if core is not None:
+            print(f"core_{node}_v = {core:.5f}")
         print(f"reading_{node}_v = {reading:.5f}")
-        print(f"difference_{node}_mv = {difference:.3f}")
+        if difference is not None:
+            print(f"difference_{node}_mv = {difference:.3f}")
+    print("# sensor nodes off the mux")
+    for name, sensor, core, difference in inner_rows:
+        print(f"sensor_{name}_v = {sensor:.5f}")
+        print(f"core_{name}_v = {core:.5f}")
+        print(f"difference_{name}_mv = {difference:.3f}")
     print(f"tracking_mv = {worst_mv:.3f}")
     print("# the mux adds its own error at the corner's supply and temperature; the tester reads at 27 C and 1.8 V")
     print(f"readout_mv = {readout_mv:.3f}")

@@ -35,7 +35,7 @@ set transistors {
     {MPG_S    pfet   5  1 {VBG_S VBP_S VDD VDD}}
     {MND_S    nfet   4  1 {VCN_S VCN_S yn_s VSS}}
     {MNK_S    nfet   1  1 {vcp_top_s VBG_S yk_s VSS}}
-    {MNB_S    nfet   1  1 {VBG_S VBG_S VR_S VSS}}
+    {MNB_S    nfet   1  1 {VBG_S VBG_S rbias_top_s VSS}}
 }
 
 # Units are equal and in series, joined alternately at their heads. The first
@@ -74,7 +74,8 @@ set resistors {
     {RCP_S    1p41 10     1 {vcp_top_s SENSE_VDD}}
     {RK_S     2p85 15.04  2 {VSS yk_s}}
     {RCS_S    0p35 92     3 {SENSE_GND VCP_S}}
-    {RBIAS_S  2p85 15.04  2 {VSS VR_S}}
+    {RBIAS_S  2p85 15.04  2 {VSS rbias_top_s}}
+    {RI_S     2p85 7.52   1 {VR_S VBP_S}}
 }
 
 # A capacitor is a block of equal MIM units whose top plates join on metal 4
@@ -117,7 +118,7 @@ set rows {
         MSW0 MSW1 MSW2 MSW3 MSW4 RT {RB2 up {IBIAS}} {C2 side left}}}
     {bottom down {MND MNK MNB MNB_S MNK_S MND_S MN2_S MN1_S}}
     {bottom down {MPB MPBC MPD1 MPD2 MPG MPG_S MPD2_S MPD1_S MPBC_S MPB_S MP1_S}}
-    {bottom down {RT_S RBIAS_S RK_S RK RBIAS RCS RCS_S}}
+    {bottom down {RT_S RBIAS_S RI_S RK_S RK RBIAS RCS RCS_S}}
     {bottom down {RNF RNF_S RN RN_S RCP RCP_S RP_S}}
     {bottom down {CDN CDP CDB CDG}}
 }

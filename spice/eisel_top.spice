@@ -11,7 +11,7 @@ xctrl VDD VSS BIAS_CODE0 BIAS_CODE1 BIAS_CODE2 RF_CODE0 RF_CODE1 RF_CODE2
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 idle sense_on eisel_ctrl
 
 * BIAS
-xmirror VDD VSS IREF ibias vbp_s leg0 leg1 leg2 leg3 sense_on sense_gnd sense_vdd bias_mirror
+xmirror VDD VSS IREF ibias vr_s leg0 leg1 leg2 leg3 sense_on sense_gnd sense_vdd bias_mirror
 
 * DRAWN CORE: LNA, FEEDBACK BANK AND REPLICA SENSOR
 xdrawn VDD VSS RFIN OUTP OUTN ibias short0 short1 short2 short3

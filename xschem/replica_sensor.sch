@@ -197,11 +197,11 @@ T {whole copy of MPG} 1660 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 970 2 0 {name=l109 lab=VBG_S}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l110 lab=VBG_S}
-C {devices/lab_pin.sym} 1620 1030 2 0 {name=l111 lab=VR_S}
+C {devices/lab_pin.sym} 1620 1030 2 0 {name=l111 lab=rbias_top}
 C {devices/lab_pin.sym} 1620 1000 2 0 {name=l112 lab=VSS}
 T {whole copy of MNB} 1660 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1600 1300 0 0 {name=RBIAS1 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1270 2 0 {name=l113 lab=VR_S}
+C {devices/lab_pin.sym} 1600 1270 2 0 {name=l113 lab=rbias_top}
 C {devices/lab_pin.sym} 1600 1330 2 0 {name=l114 lab=rbias1}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l115 lab=VSS}
 T {RBIAS: two RT units} 1640 1250 0 0 0.2 0.2 {}
@@ -210,3 +210,8 @@ C {devices/lab_pin.sym} 1700 1270 2 0 {name=l116 lab=rbias1}
 C {devices/lab_pin.sym} 1700 1330 2 0 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 1680 1300 0 0 {name=l118 lab=VSS}
 T {RT unit} 1740 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1900 1300 0 0 {name=RI L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 1270 2 0 {name=l119 lab=VBP_S}
+C {devices/lab_pin.sym} 1900 1330 2 0 {name=l120 lab=VR_S}
+C {devices/lab_pin.sym} 1880 1300 0 0 {name=l121 lab=VSS}
+T {RI: one RT unit, in the mirror's sensor leg, so VR_S is VBP_S less the reference copy times an RT unit} 1940 1250 0 0 0.2 0.2 {}
