@@ -85,14 +85,14 @@ crossings: netlists logic layout
 	  tail -n +2 "build/signoff/crossings_schematic.sim.headroom+loops+rf_bank+sensor/spec/values.csv" ) > doc/crossings.csv
 
 # SPREAD AND MISMATCH
-# Once-off runs outside CI; their figures are committed for the datasheet.
+# Once-off runs outside CI; their figures are committed for the datasheet, misses too.
 spread: netlists logic layout
 	signoff sim signoff/eisel.toml spread --corner tt
 	$(PYTHON) tools/collect.py printed build/signoff/eisel.sim.spread/spec/spread/tt/command.log doc/spread.csv \
 	  "make spread: signoff sim signoff/eisel.toml spread at tt, extracted core"
 
 mismatch: netlists logic layout
-	signoff sim signoff/eisel.toml trim --corner tt --samples 100
+	-signoff sim signoff/eisel.toml trim --corner tt --samples 100
 	$(PYTHON) tools/collect.py samples build/signoff/eisel.sim.trim/spec/values.csv doc/mismatch.csv \
 	  "make mismatch: signoff sim signoff/eisel.toml trim at tt over 100 fixed-seed mismatch samples, extracted core"
 

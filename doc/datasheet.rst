@@ -1,9 +1,11 @@
 Eisel datasheet
 ===============
 
-Eisel amplifies a single-ended RF input from a 50 ohm source into a differential output for a passive mixer, from 0.1 to 1 GHz. Branch N, a cascoded push-pull inverter at 4.8 mA, gives the inverted output OUTN and most of the transconductance. Branch P, a common-gate NMOS with its gate driven from OUTN, gives OUTP and, with the feedback bank, the input match. Branch P's gain is set against OUTN for balance, so the common-gate device's channel noise cancels in OUTP - OUTN only in part (its part of the noise factor is 0.036 at tt). What remains is mostly branch N's own noise.
+Eisel is a wideband inductorless LNA for the receive path of a radio on SKY130. It amplifies a single-ended RF input from a 50 ohm source into a differential output for a passive mixer, from 0.1 to 1 GHz at 1.8 V. Branch N, a cascoded push-pull inverter at 4.8 mA, gives the inverted output OUTN and most of the transconductance. Branch P, a common-gate NMOS with its gate driven from OUTN, gives OUTP and, with the feedback bank, the input match. Branch P's gain is set against OUTN for balance, so the common-gate device's channel noise cancels in OUTP - OUTN only in part (its part of the noise factor is 0.036 at tt). What remains is mostly branch N's own noise.
 
-The locked rows are judged on the extracted core (lna_core, rf_bank and replica_sensor drawn as one cell, eisel_core) with the bias mirror, the mux and the logic as schematics with estimated wire loads. Rows that probe inside the core run on the schematic. Each table names its run. Every run below is on the commit that holds this file. The trim bench applies the nominal codes (bias 2, RF 2), because the calibration network does not exist yet.
+A replica sensor beside the core copies its bias network and branches at DC. A production tester reads the sensor's ten node voltages through one test pin, a calibration network maps them to the gain, NF and S11 that each trim code would give, and the tester sets the codes. No RF measurement is made on the tester.
+
+The locked rows are judged on the extracted core (lna_core, rf_bank and replica_sensor drawn as one cell, eisel_core) with the bias mirror, the mux and the logic as schematics with estimated wire loads. Rows that probe inside the core run on the schematic. Every row of the RF tables is taken with the code that the committed network picks for that die. Each table names its run, and every run below is on the commit that holds this file.
 
 Pins
 ----
@@ -77,10 +79,22 @@ Codes 5 to 7 decode as code 2. The bias code switches 3-unit legs of the mirror 
 
 MP1 has 48 times the fingers of the bias diode MPB, so branch N carries 48 times I_BIAS (4.8 mA at code 2). The rf_bank bench gives RF at code 2 as 1222 ohm at 1 GHz at tt (1092 to 1356 ohm over the corners) with both ends held, and every code within 1.02% of its ratio to code 2 at the four corners (rf_step row, ``signoff run signoff/eisel_schematic.toml``).
 
-Performance
------------
+Test procedure
+--------------
 
-The figures come from ``signoff run signoff/eisel.toml`` on the extracted core with the nominal codes, except where the source column says schematic (``signoff run signoff/eisel_schematic.toml``). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner.
+The tester works at 27 C and 1.8 V with IREF at 100 uA and the RF ports unconnected or terminated.
+
+1. Set SENSE_EN high and the trim pins to code 2.
+2. For each SENSE_SEL from 0 to 9, read SENSE_OUT with a DC voltmeter (the benches model it as 1 Mohm with 10 pF). The channels are RFIN_S, OUTP_S, OUTN_S, N1_S, P1_S, VBP_S, VBG_S, VCN_S, VCP_S and VR_S, in that order.
+3. Run the network (eisel.model.pick with model/network.txt and the codes that doc/trim_map.csv keeps out). It returns the bias and RF codes, the smallest predicted margin in units of each network's held-out RMS error, and a flag that is false when any reading lies outside the training range.
+4. Set BIAS_CODE and RF_CODE to the pick, and set SENSE_EN low, which powers the sensor down (at most 0.020 uA at the four corners, schematic run).
+
+A die whose flag is false, or whose best margin is negative, is reported rather than trimmed blind. The pick always returns a code.
+
+Results
+-------
+
+The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_schematic.toml`` (schematic run) and ``signoff run signoff/eisel_core.toml`` (core run) on this commit. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
 
 .. list-table::
    :header-rows: 1
@@ -90,143 +104,258 @@ The figures come from ``signoff run signoff/eisel.toml`` on the extracted core w
      - tt
      - worst corner
      - margin
-     - source
+     - source, run
    * - gain at 1 GHz
      - at least 13 dB
      - 20.30 dB
      - 19.01 dB (ss_hot)
      - 6.0 dB
-     - extracted
+     - extracted, main run, trim bench
    * - NF at 1 GHz, from .noise
      - at most 5 dB
      - 2.97 dB
      - 4.00 dB (ss_hot)
      - 1.0 dB
-     - extracted
+     - extracted, main run, trim bench
    * - S11, 0.1 to 1 GHz
      - at most -7 dB
      - -21.0 dB
      - -15.1 dB (ff_cold)
      - 8.1 dB
-     - extracted
+     - extracted, main run, trim bench
+   * - gain, NF, S11 over 8 mismatch samples
+     - as above, at tt
+     - 20.12 dB, 3.02 dB, -19.7 dB (worst)
+     -
+     - 7.1 dB, 2.0 dB, 12.7 dB
+     - extracted, main run, trim bench
    * - power, sensor off
      - at most 20 mW at tt
      - 9.61 mW
      -
      - 10.4 mW
-     - extracted
-   * - gain, NF, S11 over 8 mismatch samples
-     - as above, at tt
-     - 20.24 dB, 3.01 dB, -19.4 dB (worst)
+     - extracted, main run, trim bench
+   * - gain-prediction FoM, 60 held-out dies at 25 codes
+     - at most 0.5
+     - 0.147
      -
-     - 7.2 dB, 2.0 dB, 12.4 dB
-     - extracted
+     - 0.35
+     - model on the extracted core, main run, calibration bench
+   * - held-out dies that also pass with the picked code
+     - at least 90%
+     - 100%
+     -
+     - 10%
+     - model on the extracted core, main run, calibration bench
+   * - largest predicted against simulated gain, held-out dies at their picked codes
+     - at most 0.5 dB
+     - 0.316 dB
+     -
+     - 0.18 dB
+     - model on the extracted core, main run, calibration bench
    * - whole circuit in transient, gain at 1 GHz
      - at least 13 dB
      - 20.29 dB
      - 19.00 dB (ss_hot)
      - 6.0 dB
-     - extracted
+     - extracted, main run, top bench
    * - mu, 10 MHz to 20 GHz, 25 codes
      - at least 1
      - 1.198
      - 1.179 (ss_hot)
      - 0.18
-     - extracted
+     - extracted, main run, stability bench
    * - start-up after a 1 us ramp
      - at most 5 us
      - 1.46 us
      - 2.21 us (ff_cold)
      - 2.8 us
-     - extracted
+     - extracted, main run, startup bench
+   * - eisel_ctrl against its reference, RTL and gates, 4096 vectors
+     - no failure
+     - 0
+     -
+     -
+     - main run, logic bench (Icarus)
+   * - output bits still unknown after the inputs are driven from unknown
+     - none
+     - 0
+     -
+     -
+     - main run, logic bench (Icarus)
+   * - eisel_ctrl routed, detailed-route DRC violations
+     - none
+     - 0
+     -
+     -
+     - main run, flow bench (OpenROAD)
+   * - worst setup or hold slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate
+     - at least 0 ns
+     - 3.70 ns, 4.22 ns
+     -
+     - 3.70 ns
+     - main run, flow bench (OpenROAD)
    * - IIP3 at 500 MHz (stretch)
      - at least -8 dBm
      - -5.60 dBm
      -
      - 2.4 dB
-     - extracted
+     - extracted, main run, iip3 bench
+   * - drawn core alone, gain at 1 GHz
+     - at least 13 dB
+     - 20.30 dB
+     - 19.03 dB (ss_hot)
+     - 6.0 dB
+     - extracted, core run, core bench
+   * - readings inside the training range (own row)
+     - 1 at every corner and sample
+     - 1
+     - 1
+     -
+     - main run, trim bench
+   * - model gain error at the test condition with the picked code (own row)
+     - at most 0.5 dB
+     - 0.016 dB
+     - 0.136 dB (tt, mismatch sample 4)
+     - 0.36 dB
+     - model and extracted core, main run, trim bench
    * - NF target (own row)
      - at most 4.3 dB
      - 2.97 dB
      - 4.00 dB (ss_hot)
      - 0.30 dB
-     - extracted
+     - extracted, main run, trim bench
    * - amplitude imbalance at 1 GHz (own row)
      - at most 1.5 dB
      - 0.58 dB
      - 1.09 dB (ss_hot)
      - 0.41 dB
-     - extracted
+     - extracted, main run, trim bench
    * - phase error at 1 GHz (own row)
      - at most 10 degrees
      - 7.0 degrees
      - 8.6 degrees (ss_cold)
      - 1.4 degrees
-     - extracted
+     - extracted, main run, trim bench
    * - trim direction through the logic (own row)
      - span at least 1.5
      - 1.86
      - 1.85 (ss_hot)
      - 0.35
-     - extracted
+     - extracted, main run, top bench
    * - mu, 1 kHz to 10 MHz (own row)
      - at least 1
      - 1.195
      - 1.176 (ss_hot)
      - 0.18
-     - extracted
+     - extracted, main run, stability bench
    * - smallest loop phase margin, codes 0, 2, 4 (own row)
      - at least 45 degrees
      - 70.9 degrees
      - 65.8 degrees (ss_hot)
      - 20.8 degrees
-     - schematic
+     - schematic, schematic run, loops bench
    * - smallest margin above saturation, codes 0, 2, 4 (own row)
      - at least 0.1 V
      - 0.195 V
      - 0.112 V (ss_hot)
      - 0.012 V
-     - schematic
+     - schematic, schematic run, headroom bench
    * - feedback bank step error at 1 GHz (own row)
      - at most 2%
      - 0.46%
      - 1.02% (ss_cold)
      - 0.98%
-     - schematic
+     - schematic, schematic run, rf_bank bench
    * - sensor supply current, SENSE_EN low (own row)
      - at most 1 uA
      - 0.005 uA
      - 0.020 uA (ss_hot)
      - 0.98 uA
-     - schematic
+     - schematic, schematic run, sensor bench
    * - largest sensor node error against its core node (own row)
      - at most 20 mV
      - 9.2 mV
      - 11.0 mV (ff_cold)
      - 9.0 mV
-     - schematic
-   * - gain prediction FoM, correct picks, model agreement
-     -
-     - not built
-     -
-     -
-     -
+     - schematic, schematic run, sensor bench
 
-The drawn core alone (``signoff run signoff/eisel_core.toml``, core_gain row) gives 20.30, 21.63, 19.03 and 21.27 dB at tt, ss_cold, ss_hot and ff_cold. The curves of gain and S11 against frequency at the four corners on the extracted core are in curves.png, made by ``make plots``.
+The network picks code 2 and 2 at the four corners, which the top bench also applies through the logic. The drawn core alone (core_gain row) gives 20.30, 21.63, 19.03 and 21.27 dB at tt, ss_cold, ss_hot and ff_cold with code 2 and 2.
+
+curves.png shows gain, NF and S11 against frequency at the four corners with the picked codes, on the extracted core (``make plots``). NF rises below 300 MHz, to 4.7 dB at 100 MHz at ss_hot. The NF rows are specified at 1 GHz.
 
 .. image:: curves.png
+
+Power
+-----
+
+The supply power with the sensor off, at the picked codes (main run, trim bench), is 9.61 mW at tt, 8.17 mW at ss_cold, 8.51 mW at ss_hot and 11.07 mW at ff_cold, with IREF's own 100 uA counted at its pin voltage. Branch N carries 48 times I_BIAS, so each bias code step moves its current by 15%.
+
+Calibration
+-----------
+
+The calibration bench (``signoff run signoff/eisel.toml``, bench calibration, at tt) simulates every die at the test condition, 27 C and 1.8 V, on the extracted core. Each die is one ngspice session with its own seed: the ten readings through the mux into the tester's voltmeter, then AC and noise at each of its codes, with the trim bench's definitions of gain and NF at 1 GHz and of S11 as the largest from 0.1 to 1 GHz. Each die draws its NMOS, PMOS, resistor and capacitor corner parameters (see Mismatch and process spread) and adds local mismatch.
+
+- 500 training dies (seeds 11001 to 11500), each at five codes, one of each bias and each RF code on a diagonal that moves from die to die, so that each of the 25 codes meets 100 dies.
+- 9 kit-corner dies at 25 codes, tt, ss and ff with nominal, high and low passives, also for training. They put the dies that the trim bench meets at its corners inside the training range.
+- 60 held-out dies (seeds 12001 to 12060) at 25 codes.
+
+One die at 25 codes took 27.4 s alone. The 569 dies take 711 s on 8 workers, 10.0 s a die on each worker on average.
+
+The model (eisel/model.py) scales each of the twelve inputs (ten readings and two codes) to its training range, and fits one network of 12 tanh neurons to each of gain, NF and S11 by Levenberg-Marquardt (scipy) from fixed-seed starting weights. ``make model`` runs the bench and commits the network that it retrains as model/network.txt. The bench retrains on every run and scores both the retrained and the committed network on the same fresh held-out dies. The locked figures are the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - retrained
+     - committed
+   * - gain FoM, pooled over 25 codes (fom_gain)
+     - 0.147
+     - 0.147
+   * - gain FoM at each code
+     - 0.318 to 0.510
+     - 0.318 to 0.510
+   * - NF FoM, S11 FoM
+     - 0.152, 0.345
+     - 0.152, 0.345
+   * - held-out dies passing with the picked code, of those passing with their best (pick_pass_pct)
+     - 100%
+     - 100%
+   * - largest gain error at the picked code (gain_error_db)
+     - 0.316 dB
+     - 0.316 dB
+   * - largest gain error at the nominal code, at the best code
+     - 0.316 dB, 0.409 dB
+     - 0.316 dB, 0.409 dB
+   * - held-out dies passing with no trim, the picked code, the best code
+     - 100%, 100%, 100%
+     - 100%, 100%, 100%
+   * - held-out dies with every reading in range
+     - 58 of 60
+     - 58 of 60
+
+The held-out RMS errors, in which the pick counts its margins, are 0.122 dB (gain), 0.044 dB (NF) and 0.87 dB (S11). The committed network and the retrained one are the same file, because the simulation and the fit are repeatable. Before ``make model`` was run for the present sensor, the bench scored the network of the previous sensor on the new dies at a pooled FoM of 3.03 and a gain error of 2.74 dB, with no held-out die in range, and both rows failed.
+
+The pooled FoM counts the codes' own spread. A network that sees the two codes alone scores 0.361 pooled, so the sensor takes the pooled FoM from 0.361 to 0.147. At a single code the FoM is 0.32 to 0.51, so the sensor explains 74 to 90% of the gain's variance across dies. A linear fit of each of the die's draws from the ten readings on the training dies leaves 2.3% of the NMOS draw's variance, 1.2% of the PMOS draw's and 1.6% of the resistor draw's, and 98% of the capacitor draw's, which the sensor cannot see because it has no capacitors. What the sensor cannot see, the capacitor draw and the core's own mismatch, is expected to make up most of the gain error that is left.
+
+At the test condition every held-out die passes at every code, so the pass ratios are 100% before and after trim. The pick follows the S11 margin, the smallest in units of its RMS error, and chose code 2 and 2 for 46 dies, 2 and 3 for 13 and 2 and 1 for one. Two held-out dies are flagged out of range: seed 12006 reads P1_S 1.4 mV below the lowest training reading, and seed 12045 reads RFIN_S 3.5 mV above the highest.
+
+.. image:: calibration.png
 
 Trim map
 --------
 
-trim_map.csv holds gain, NF and S11 at 1 GHz for every one of the 25 codes at the four locked corners, made by ``make trim-map`` on the schematic with estimated wire loads. No code misses a row of the specification at any corner. The lowest gain is 17.63 dB (ss_hot, codes 0 and 0), the highest NF 4.48 dB (the same code) and the worst S11 -10.8 dB (ff_cold, bias code 4, RF code 0). Over the codes the gain spans 18.9 to 21.7 dB at tt and 17.6 to 20.6 dB at ss_hot.
+trim_map.csv holds gain, NF and S11 at 1 GHz for every one of the 25 codes at the four locked corners on the extracted core (``make trim-map``). No code misses a row of the specification at any corner. The lowest gain is 17.04 dB and the highest NF 4.85 dB (ss_hot, codes 0 and 0), and the worst S11 is -9.6 dB (ss_hot, bias code 0, RF code 4).
 
-Two codes miss the NF target of 4.3 dB at ss_hot: bias code 0 with RF code 0 (4.48 dB) and with RF code 1 (4.34 dB). The pick must avoid them, or keep a guard band against them, at a die that reads like ss_hot.
+The pick keeps out every code that misses the gain or S11 limit or the 4.3 dB NF target, or comes within a guard band of one, at any corner. The bands are 3.5 to 4.1 mismatch sigmas at tt (mismatch.csv): 0.4 dB of gain, 0.15 dB of NF and 3 dB of S11. At ss_hot the NF of bias codes 0 and 1 lies between 4.07 and 4.85 dB, so ten codes are kept out: bias code 0 at every RF code, bias code 1 with RF codes 0 to 3, and bias code 2 with RF code 0 (4.23 dB).
+
+.. image:: trim_map.png
 
 Mismatch and process spread
 ---------------------------
 
-``make mismatch`` runs the trim bench at tt over 100 fixed-seed local mismatch samples on the extracted core (mismatch.csv):
+``make mismatch`` runs the trim bench at tt over 100 fixed-seed local mismatch samples on the extracted core (mismatch.csv), each with the code that the committed network picks from its own readings:
 
 .. list-table::
    :header-rows: 1
@@ -237,16 +366,22 @@ Mismatch and process spread
      - worst
    * - gain at 1 GHz
      - 20.29 dB
-     - 0.089 dB
-     - 20.10 dB
+     - 0.114 dB
+     - 20.03 dB
    * - NF at 1 GHz
      - 2.97 dB
-     - 0.030 dB
-     - 3.04 dB
+     - 0.037 dB
+     - 3.06 dB
    * - S11, 0.1 to 1 GHz
-     - -20.68 dB
-     - 0.71 dB
-     - -18.60 dB
+     - -20.66 dB
+     - 0.73 dB
+     - -18.45 dB
+   * - model gain error at the test condition
+     - 0.092 dB
+     - 0.068 dB
+     - 0.301 dB
+
+Two of the 100 samples (32 and 54) read outside the training range, so the readings_in_range row would fail there. CI runs the first 8 samples, which are in range. The gain's sigma is larger than the 0.089 dB of an earlier run with the nominal code for every sample, because the pick moves with each sample's readings.
 
 ``make spread`` runs the spread bench on the extracted core (spread.csv). Each die draws its NMOS, PMOS, resistor and capacitor corner parameters from its seed, as a normal distribution cut at three sigma with three sigma at the kit's corners, and adds local mismatch with its own seed. The bench first checks its own machinery:
 
@@ -255,7 +390,7 @@ Mismatch and process spread
 - 20 check dies stay inside the ss and ff currents, with die-to-die sigmas of 16.5% (NMOS), 21.9% (PMOS) and 4.8% (resistor);
 - two seeds give two dies (5.4% apart in NMOS current).
 
-Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes) the gain is 20.32 dB with a sigma of 0.33 dB, NF 2.97 dB (sigma 0.059 dB) and S11 -20.6 dB (sigma 0.80 dB). A linear fit of the gain from the ten sensor readings, scored leave-one-out, gives an RMS error of 0.82 times the gain's standard deviation. The gain's spread at the nominal code follows the resistor draw far more than the transistors (in a run of the same bench on the schematic, the correlation with the die's resistor draw was 0.94), and the sensor's readings follow it only in part. This is the evidence that the next step, the calibration network over all 25 codes, starts from.
+Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes) the gain is 20.28 dB with a sigma of 0.34 dB, NF 2.99 dB (sigma 0.068 dB) and S11 -20.4 dB (sigma 0.72 dB). A linear fit of the gain from the ten sensor readings, scored leave-one-out, gives an RMS error of 0.48 times the gain's standard deviation (0.82 with the first sensor, see Calibration).
 
 Noise budget
 ------------
@@ -294,7 +429,9 @@ The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load
 Sensor
 ------
 
-The replica sensor is a copy of lna_core at the core's finger width and length. Branch N and branch P are a quarter of the core (MP1 24 of 96 fingers, MN2 6 of 24), the VBP, VBG and VCP chains are whole copies, and the VCN chain is half. Its resistors are the core's units in series (RP four, RT eight), so each sensor node sits at the voltage of the core node that it copies. The sensor has no capacitors, RB1, RB2 and RB3 are shorted, and RLN is dropped with CLN. The mirror's sensor leg feeds VBP_S with 100 uA, and the sensor runs at that reference whatever the codes.
+The replica sensor is a copy of lna_core at the core's finger width and length. Branch N and branch P are a quarter of the core (MP1 24 of 96 fingers, MN2 6 of 24), the VBP, VBG and VCP chains are whole copies, and the VCN chain is half. Its resistors are the core's units in series (RP four, RT eight), so each sensor node sits at the voltage of the core node that it copies. The sensor has no capacitors, RB1, RB2 and RB3 are shorted, and RLN is dropped with CLN. The mirror's sensor leg draws 100 uA, a copy of IREF, from VBP_S through one RT unit (RI), and the sensor runs at that reference whatever the codes.
+
+VR_S is the bottom of RI, so VBP_S - VR_S is IREF's copy times one RT unit, about 100 mV. It gives the network the sheet resistance of res_high_po with the error of the mirror's L 4 um leg and of one unit's mismatch. The first sensor read VR_S at the top of RBIAS, whose current came through MPG (one 5 um finger at L 0.15 um), so the reading mixed the resistor with that device's draw and mismatch (see the design failures, section Model gain error at a mismatch sample). That node (rbias_top) is now off the mux.
 
 With SENSE_EN low the mirror opens the sensor leg, holds VBP_S at VDD, and opens the header and the ground switch of the sensor's resistor strings (MPHEAD and MSGND), so no sensor node is held high against the idle mux.
 
@@ -364,9 +501,15 @@ The sensor bench (benches/sensor.py) selects each channel in turn, so the node c
      - 0.203 / 0.211
      - 0.211 / 0.218
    * - VR_S
+     - none (VBP_S less IREF's copy through RI)
+     - 0.737
+     - 0.359
+     - 0.598
+     - 0.871
+   * - rbias_top, off the mux
      - vr
      - 0.113 / 0.113
-     - 0.109 / 0.109
+     - 0.108 / 0.109
      - 0.090 / 0.090
      - 0.145 / 0.146
 
@@ -406,26 +549,26 @@ The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corne
      - ff, high R (V)
    * - 0
      - RFIN_S
-     - 0.318
-     - 0.324
+     - 0.317
+     - 0.323
      - 0.290
      - 0.352
    * - 1
      - OUTP_S
      - 1.629
-     - 1.626
+     - 1.627
      - 1.644
-     - 1.610
+     - 1.611
    * - 2
      - OUTN_S
      - 0.804
      - 0.835
-     - 0.835
+     - 0.834
      - 0.769
    * - 3
      - N1_S
      - 0.341
-     - 0.326
+     - 0.327
      - 0.336
      - 0.347
    * - 4
@@ -437,14 +580,14 @@ The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corne
    * - 5
      - VBP_S
      - 0.840
-     - 0.776
+     - 0.777
      - 0.776
      - 0.916
    * - 6
      - VBG_S
-     - 1.100
-     - 1.148
-     - 1.120
+     - 1.099
+     - 1.147
+     - 1.119
      - 1.091
    * - 7
      - VCN_S
@@ -460,10 +603,12 @@ The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corne
      - 0.318
    * - 9
      - VR_S
-     - 0.113
-     - 0.119
-     - 0.091
-     - 0.142
+     - 0.740
+     - 0.664
+     - 0.691
+     - 0.801
+
+Each of these lies inside the training range that model/network.txt records for that reading, because the kit-corner dies of the calibration bench are the same dies at the same condition.
 
 Headroom
 --------
@@ -501,7 +646,7 @@ At the crossings (``make crossings``) the smallest is 0.121 V, at ff, 85 C and 1
 Drawn core
 ----------
 
-eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 363.5 by 456.4 um (0.166 mm2), drawn by layout/eisel_core.tcl (``make layout``) from the kit's device generators. It has zero DRC errors in Magic's full rules and in KLayout's deck, and its extraction matches the schematic in netgen (``signoff run signoff/eisel_core.toml``, which also plants a fault with CFB's plates swapped and sees LVS fail). Extraction is capacitance only.
+eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 365.1 by 458.9 um (0.168 mm2), drawn by layout/eisel_core.tcl (``make layout``) from the kit's device generators. It has zero DRC errors in Magic's full rules and in KLayout's deck, and its extraction matches the schematic in netgen (``signoff run signoff/eisel_core.toml``, which also plants a fault with CFB's plates swapped and sees LVS fail). Extraction is capacitance only.
 
 .. image:: layout.png
 
@@ -552,7 +697,11 @@ Each cell gives extracted / schematic. The wiring costs 0.24 to 0.50 dB of gain 
 Known limits
 ------------
 
-- Two codes (bias 0 with RF 0 or 1) miss the 4.3 dB NF target at ss_hot on the schematic, although they meet the specification's 5 dB.
+- The kit-corner dies in the training set carry no local mismatch, so a die at an ss or ff corner with mismatch can read outside the training range. In one run of the trim bench with eight mismatch samples at each of the four corners (``signoff sim signoff/eisel.toml trim --corner tt,ss_cold,ss_hot,ff_cold``, outside CI), 15 of the 24 samples at ss_cold, ss_hot and ff_cold were flagged, and none of the 8 at tt. The pick still returned a code for each, and the largest model gain error over the 32 samples was 0.30 dB.
+- Over 100 mismatch samples at tt (``make mismatch``), 2 read outside the training range. The range is the extremes of 509 training dies, so a new die falls outside it in one reading with a chance of about 2 in 510, and in one of ten readings in about 4 dies of 100.
+- The sensor has no capacitors, so the capacitor draw is invisible to the network.
+- At the test condition every held-out die passes at every code, so pick_pass_pct is 100% and the pass ratios do not tell the pick from no trim. The corners that matter for the pick are covered by the trim map's guard band instead.
+- Ten codes with low bias are kept out of the pick, because their NF at ss_hot is within 0.15 dB of the 4.3 dB NF target or above it, although they meet the specification's 5 dB.
 - At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is 1.62 dB, above the 1.5 dB of its own row (``make crossings``).
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm. It is systematic, because the benches read through the same load.
 - At ss and -40 C, VCP sits at VSS, so the PMOS cascode bias has no range left there.

@@ -213,3 +213,11 @@ Noise plots filled the memory
 -----------------------------
 
 The first run of the calibration bench on eight workers was stopped by the kernel, which killed one ngspice for want of memory. Each noise analysis of the extracted core left a plot of about 150 MB in the session, so a die at 25 codes grew to 4.5 GB. Plots are now destroyed once their vectors are written to the raw files, and a die at 25 codes stays near 220 MB. The trim map bench was changed the same way.
+
+Model gain error at a mismatch sample
+-------------------------------------
+
+The model_gain_error_mismatch row (at most 0.5 dB between predicted and simulated gain at the test condition with the picked code, over the 8 mismatch samples at tt) failed in the first whole run of ``.ci/run`` on a clean clone, at 0.5006 dB at sample 7. The calibration bench's own figure, the largest gain error over the held-out dies, was 0.495 dB, inside its row by 0.005 dB.
+
+1. The first sensor read VR_S at the top of RBIAS, fed by MPG, a single 5 um finger at L 0.15 um that copies VBP at half the current with no cascode. A linear fit of each die's draws from the ten readings on the 500 training dies left 2.3% of the NMOS draw's variance and 1.2% of the PMOS draw's, but 35% of the resistor draw's, and the gain at one code follows the resistor draw (correlation 0.94 over the held-out dies). The network's held-out gain RMS error was 0.196 dB, and a linear fit at one code from the ten readings did no better (0.18 dB), so the readings, not the fit, set the error.
+2. One RT unit (RI) now sits in the mirror's sensor leg below VBP_S, and VR_S is its bottom, so VBP_S - VR_S is the copy of IREF through the mirror's L 4 um leg times one RT unit. The resistor draw's variance left by a linear fit fell to 1.6%, the held-out gain RMS error to 0.122 dB, the largest held-out gain error to 0.316 dB, and the worst mismatch sample at tt to 0.136 dB. The drawn core passed DRC and LVS with RI at the first try (``signoff run signoff/eisel_core.toml --only drc,lvs``), and the sensor tracking row holds, with rbias_top, now off the mux, probed beside the core's vr.

@@ -18,7 +18,7 @@ The core is a noise-cancelling common-gate, common-source balun. Branch N is a c
 
 ## Results
 
-The figures below come from `signoff run signoff/eisel.toml` on this commit, with the core extracted from its layout and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml`, because their benches probe inside the core. The calibration network does not exist yet, so the trim bench applies the nominal codes (bias 2, RF 2) and says so in its output.
+The figures below come from `signoff run signoff/eisel.toml` on this commit, with the core extracted from its layout and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml`, because their benches probe inside the core. The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample. The model's rows come from the calibration bench at tt on the extracted core.
 
 | row | limit | tt | worst over the corners | source |
 |---|---|---|---|---|
@@ -26,12 +26,17 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | NF at 1 GHz, from .noise | at most 5 dB | 2.97 dB | 4.00 dB (ss_hot) | extracted, trim bench |
 | S11, 0.1 to 1 GHz | at most -7 dB | -21.0 dB | -15.1 dB (ff_cold) | extracted, trim bench |
 | power, sensor off | at most 20 mW | 9.61 mW | | extracted, trim bench |
-| gain, NF, S11 over 8 mismatch samples (worst) | as above | 20.24 dB, 3.01 dB, -19.4 dB | | extracted, trim bench |
+| gain, NF, S11 over 8 mismatch samples (worst) | as above | 20.12 dB, 3.02 dB, -19.7 dB | | extracted, trim bench |
+| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.147 | | model, calibration bench |
+| held-out dies that also pass with the picked code | at least 90% | 100% | | model, calibration bench |
+| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.316 dB | | model, calibration bench |
 | whole circuit in transient, gain at 1 GHz | at least 13 dB | 20.29 dB | 19.00 dB (ss_hot) | extracted, top bench |
 | stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.198 | 1.179 (ss_hot) | extracted, stability bench |
 | start-up after a 1 us ramp | at most 5 us | 1.46 us | 2.21 us (ff_cold) | extracted, startup bench |
 | IIP3 at 500 MHz (stretch) | at least -8 dBm | -5.60 dBm | | extracted, iip3 bench |
 | drawn core alone, gain at 1 GHz | at least 13 dB | 20.30 dB | 19.03 dB (ss_hot) | extracted, core bench (`signoff run signoff/eisel_core.toml`) |
+| readings inside the training range (own rows) | 1 at every corner and sample | 1 | 1 | extracted, trim bench |
+| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.016 dB | 0.136 dB (tt, mismatch sample 4) | model and extracted, trim bench |
 | NF target (own row) | at most 4.3 dB | 2.97 dB | 4.00 dB (ss_hot) | extracted, trim bench |
 | output amplitude imbalance at 1 GHz (own row) | at most 1.5 dB | 0.58 dB | 1.09 dB (ss_hot) | extracted, trim bench |
 | output phase error at 1 GHz (own row) | at most 10 degrees | 7.0 degrees | 8.6 degrees (ss_cold) | extracted, trim bench |
@@ -47,9 +52,8 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
 | eisel_ctrl worst setup or hold slack at ss_n40C_1v60 Liberty, 5% derate | at least 0 ns | 3.70 ns | | flow bench |
 | eisel_ctrl worst setup or hold slack at ff_n40C_1v95 Liberty, 5% derate | at least 0 ns | 4.22 ns | | flow bench |
-| gain FoM, correct picks, model agreement | | not built | | |
 
-The drawn core is 363.5 by 456.4 um, with zero DRC errors in Magic's full rules and KLayout's deck and an LVS match (doc/layout.png). The datasheet (doc/datasheet.rst) has the pins, codes, the extracted figures against the schematic's, the trim map over 25 codes (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The curves are in doc/curves.png. The open items stand in signoff/pending, which CI prints.
+The drawn core is 365.1 by 458.9 um, with zero DRC errors in Magic's full rules and KLayout's deck and an LVS match (doc/layout.png). The datasheet (doc/datasheet.rst) has the pins, codes, the test procedure, every row with its margin and source, the calibration network's figures, the trim map over 25 codes on the extracted core (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The plots are doc/curves.png (gain, NF and S11 at the four corners), doc/trim_map.png, doc/calibration.png (predicted against simulated gain, pass ratios) and doc/layout.png. The open items stand in signoff/pending, which CI prints.
 
 ## Tools
 
@@ -71,21 +75,22 @@ The first builds everything and signs it off, and the second runs the tests of t
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/eisel.toml | models | every locked row, on the extracted core; the planted mirror and logic faults |
+| signoff/eisel.toml | models | every locked row, on the extracted core; the planted mirror, mux and logic faults |
 | signoff/eisel_core.toml | analog | the drawn core alone: DRC, LVS, extraction and its gain row; the planted layout fault |
 | signoff/eisel_schematic.toml | models | the design's own rows whose benches probe inside the core, on the schematic cells; no locked limits |
 
-One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`. The trim bench takes 16 s at one corner on the extracted core (15.9 s wall, measured with `signoff sim signoff/eisel.toml trim --corner tt --samples 0`), and the three sign-off runs together take about 4 minutes on 8 cores.
+One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`. The calibration bench simulates 569 dies, which took 711 s on 8 workers (one die at 25 codes takes 27.4 s alone on the extracted core). `.ci/run` took CI_WALL on 8 cores.
 
 Runs outside CI, whose results are committed:
 
 | target | writes |
 |---|---|
-| make trim-map | doc/trim_map.csv, 25 codes at the four corners, schematic |
+| make model | model/network.txt, the calibration network retrained by the calibration bench on fresh dies |
+| make trim-map | doc/trim_map.csv, 25 codes at the four corners, extracted |
 | make mismatch | doc/mismatch.csv, the trim bench over 100 fixed-seed mismatch samples at tt, extracted |
 | make spread | doc/spread.csv, the die machinery's checks and 30 dies at tt, extracted |
 | make crossings | doc/crossings.csv, the corner crossings below |
-| make plots, make layout-png | doc/curves.png, doc/layout.png |
+| make plots | doc/curves.png from fresh trim runs, doc/calibration.png from a fresh calibration run, doc/trim_map.png from doc/trim_map.csv, and doc/layout.png |
 
 ## Layout of the repository
 
@@ -97,9 +102,10 @@ Runs outside CI, whose results are committed:
 | rtl, synth | eisel_ctrl in SystemVerilog and its Yosys script |
 | flow | the OpenROAD flow's design configuration and constraints for eisel_ctrl, and the script that runs it |
 | benches | the sign-off benches and the crossing corners |
-| eisel | Python measurement code: raw files, NF, S11, balance, stability, loops, transients, two-tone, netlist edits, the bench circuit, the die machinery |
+| eisel | Python measurement code: raw files, NF, S11, balance, stability, loops, transients, two-tone, netlist edits, the bench circuit, the die machinery, the tester's readout and die sessions, the calibration model |
+| model | the committed calibration network, generated by make model |
 | tests | pytest cases; tests/cases holds the decks they simulate, tests/logic the Icarus testbenches of eisel_ctrl, tests/faults the planted faults |
-| tools | wire-load estimate, logic netlister, plot script, figure collector |
+| tools | wire-load estimate, logic netlister, plot scripts, figure collector |
 | signoff | the configurations, the locked limits copies and the pending list |
 | doc | datasheet, design review, design failures, trim map, mismatch, spread, crossings, plots |
 
@@ -107,7 +113,8 @@ Runs outside CI, whose results are committed:
 
 | bench | configuration | prints |
 |---|---|---|
-| trim | main, schematic | the ten sensor voltages at 27 C and 1.8 V, the codes, gain_db, nf_db, s11_db, the output balance, power_mw and each device's part of the noise factor |
+| trim | main, schematic | the ten sensor voltages at 27 C and 1.8 V, readings_in_range, the code that the committed network picks, the model's gain error at the test condition with that code, then gain_db, nf_db, s11_db, the output balance, power_mw and each device's part of the noise factor at the corner |
+| calibration | main, tt | 500 training dies at five codes, 9 kit-corner dies and 60 held-out dies at 25 codes, the retrained network, fom_gain, pick_pass_pct and gain_error_db (the worse of the retrained and the committed network), each network's figures, the FoM at each code and a codes-only FoM |
 | top | main | gain_db of the whole circuit in transient with a -40 dBm tone; the feedback bank's span from RF code 0 to 4 set through the logic |
 | stability | main | mu_min over 10 MHz to 20 GHz and mu_min_below_band over 1 kHz to 10 MHz, at all 25 codes, with the mixer load on both outputs |
 | startup | main | settle_us after a 1 us supply ramp, with the sensor on, against the operating point |
@@ -120,8 +127,17 @@ Runs outside CI, whose results are committed:
 | headroom | schematic | each core and sensor transistor's margin above saturation at bias codes 0, 2 and 4 |
 | rf_bank | schematic | rf_step_error_pct, the feedback bank at each code against code 2 |
 | sensor | schematic | each sensor node beside its core node, and the sensor's current with SENSE_EN low from a transient |
-| trim_map | schematic | gain, NF and S11 at all 25 codes |
+| trim_map | main | gain, NF and S11 at all 25 codes; no row, run by make trim-map |
 | flow | main, once | drc_violations after detailed routing, and the worst of setup and hold slack of eisel_ctrl at the slow and fast Liberty corners, each timed alone on the routed block |
+
+## Planted faults
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| tests/faults/mirror_base_length.patch | main | the mirror's base leg at L 0.4 um where the rest are at 4 um | power row |
+| tests/faults/mux_channels_swapped.patch | main | mux channels 7 and 8 wired to each other's sensor nodes | readings_in_range row |
+| tests/faults/rf_rows_swapped.patch | main | RF codes 1 and 3 swapped in the decoder's table | logic_bench row |
+| tests/faults/cfb_plates_swapped.patch | drawn core | CFB's plates swapped in the layout script | LVS |
 
 ## Crossing runs
 
@@ -129,4 +145,4 @@ Runs outside CI, whose results are committed:
 
 ## Not done yet
 
-The calibration network and its bench, and the planted fault of the model, are not built. They stand in signoff/pending, with the crossing that misses its balance row.
+Every row of the specification is built. The crossing that misses its balance row stands in signoff/pending.
