@@ -1,6 +1,5 @@
 import csv
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,7 +19,6 @@ KIT_DIES = [(fet, passive) for fet in ("tt", "ss", "ff") for passive in ("nom", 
 NETWORK_SEED = 1
 WORKERS = int(os.environ.get("EISEL_WORKERS", str(os.cpu_count() or 1)))
 GENERATOR = "make model: benches/calibration.py through signoff sim at tt, fitted by eisel/model.py"
-SPEC_LIMITS = {figure: limit for figure, limit in model.LIMITS.items()}
 
 
 # DIES
@@ -79,7 +77,7 @@ def write_dies(records, path):
 # SCORES ON THE HELD-OUT DIES
 def passes(found):
     return all((found[figure] >= limit) if kind == "min" else (found[figure] <= limit)
-               for figure, (limit, kind) in SPEC_LIMITS.items())
+               for figure, (limit, kind) in model.LIMITS.items())
 
 
 def simulated_margin(found, rms_error):

@@ -4,8 +4,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import numpy as np
-
 from eisel import bench, model, ngspice, raw, session, top
 
 ROOT = Path(__file__).resolve().parents[1]

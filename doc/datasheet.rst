@@ -275,9 +275,9 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - schematic, schematic run, sensor bench
    * - largest sensor node error against its core node (own row)
      - at most 20 mV
-     - 9.2 mV
-     - 11.0 mV (ff_cold)
      - 9.0 mV
+     - 10.7 mV (ff_cold)
+     - 9.3 mV
      - schematic, schematic run, sensor bench
 
 The network picks code 2 and 2 at the four corners, which the top bench also applies through the logic. The drawn core alone (core_gain row) gives 20.30, 21.63, 19.03 and 21.27 dB at tt, ss_cold, ss_hot and ff_cold with code 2 and 2.
@@ -449,9 +449,9 @@ The sensor bench (benches/sensor.py) selects each channel in turn, so the node c
    * - RFIN_S
      - RFIN
      - 0.320 / 0.321
-     - 0.292 / 0.293
+     - 0.291 / 0.293
      - 0.307 / 0.309
-     - 0.340 / 0.340
+     - 0.339 / 0.340
    * - OUTP_S
      - OUTP before COP (outpi)
      - 1.628 / 1.637
@@ -461,7 +461,7 @@ The sensor bench (benches/sensor.py) selects each channel in turn, so the node c
    * - OUTN_S
      - OUTN before CON (FB)
      - 0.805 / 0.805
-     - 0.867 / 0.867
+     - 0.866 / 0.867
      - 0.814 / 0.814
      - 0.789 / 0.789
    * - N1_S
@@ -469,25 +469,25 @@ The sensor bench (benches/sensor.py) selects each channel in turn, so the node c
      - 0.341 / 0.341
      - 0.254 / 0.254
      - 0.277 / 0.277
-     - 0.402 / 0.403
+     - 0.403 / 0.403
    * - P1_S
      - p1
      - 1.238 / 1.240
-     - 1.191 / 1.190
+     - 1.190 / 1.190
      - 1.178 / 1.179
      - 1.280 / 1.281
    * - VBP_S
      - VBP (IBIAS)
      - 0.837 / 0.838
-     - 0.467 / 0.468
+     - 0.468 / 0.468
      - 0.685 / 0.686
      - 0.983 / 0.984
    * - VBG_S
      - vbg
-     - 1.104 / 1.108
-     - 1.144 / 1.148
-     - 1.108 / 1.113
-     - 1.116 / 1.120
+     - 1.103 / 1.108
+     - 1.142 / 1.148
+     - 1.107 / 1.113
+     - 1.115 / 1.120
    * - VCN_S
      - vcn
      - 1.181 / 1.188
@@ -513,7 +513,7 @@ The sensor bench (benches/sensor.py) selects each channel in turn, so the node c
      - 0.090 / 0.090
      - 0.145 / 0.146
 
-The largest difference is 11.0 mV (OUTP_S at ff_cold), against the 20 mV of the sensor tracking row. Most of it is the tester's current through the four RP units of OUTP_S, and the VCN_S and VCP_S differences (up to 9 mV) come from the tester load on those nodes and from the header. The mux reading differs from the node by under 0.7 mV, except at ss_cold (1.62 V, -40 C), where the transmission gate adds 21 mV at OUTN_S, which the tester never sees because it reads at 27 C and 1.8 V.
+The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the sensor tracking row. VR_S copies no core node and is left out of that row. Most of it is the tester's current through the four RP units of OUTP_S, and the VCN_S and VCP_S differences (up to 9 mV) come from the tester load on those nodes and from the header. The mux reading differs from the node by under 0.7 mV, except at ss_cold (1.62 V, -40 C), where the transmission gate adds 21 mV at OUTN_S, which the tester never sees because it reads at 27 C and 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -525,12 +525,12 @@ The largest difference is 11.0 mV (OUTP_S at ff_cold), against the 20 mV of the 
      - ff_cold
    * - SENSE_EN high (mA)
      - 1.51
-     - 1.42
-     - 1.49
-     - 1.58
+     - 1.41
+     - 1.48
+     - 1.57
    * - SENSE_EN low, from a transient (uA)
      - 0.005
-     - 0.001
+     - 0.002
      - 0.020
      - 0.002
 

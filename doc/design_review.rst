@@ -111,9 +111,9 @@ The changes were a shunt load at OUTN (RLN with CLN), the common-gate device at 
    * - The trim moves NF by about 1 dB at ss_hot (4.62 dB at codes 0 and 0, 3.63 dB at codes 4 and 0), against the plan's claim that it barely moves NF.
      - low
      - The pick rule keeps NF margin at the picked code. The network sees only 27 C readings, so NF must hold at every legal code or the pick must be bounded.
-     - the trim map over 25 codes (two codes at ss_hot miss the 4.3 dB target and are listed in the datasheet); the calibration bench is not built yet
+     - the trim map over 25 codes on the extracted core, whose guard band keeps ten codes with low bias out of the pick; nf_target row at the picked code
 
-Not confirmed by the review, and kept as cases to check: a single 1 um finger for the sensor's MNB moves OUTP_s by 0.1 V between two mismatch seeds, which could cost gain FoM; one die at 25 codes costs about 5.5 s, so 560 dies take about 51 CPU minutes; and the two-port mu does not cover a termination on one output alone or in common mode.
+Not confirmed by the review, and kept as cases to check: a single 1 um finger for the sensor's MNB moves OUTP_s by 0.1 V between two mismatch seeds, which could cost gain FoM; one die at 25 codes costs about 5.5 s, so 560 dies take about 51 CPU minutes; and the two-port mu does not cover a termination on one output alone or in common mode. The die cost was later measured at 4.0 s on the schematic and 27.4 s on the extracted core, and the gain FoM was later found to be limited by how the sensor reads the resistor, not by MNB (see the design failures, sections Calibration dies on the extracted core and Model gain error at a mismatch sample).
 
 Review of the first cut
 -----------------------

@@ -46,7 +46,7 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.195 V | 0.112 V (ss_hot) | schematic, headroom bench |
 | feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
 | sensor current with SENSE_EN low (own row) | at most 1 uA | 0.005 uA | 0.020 uA (ss_hot) | schematic, sensor bench |
-| sensor node against its core node (own row) | at most 20 mV | 9.2 mV | 11.0 mV (ff_cold) | schematic, sensor bench |
+| sensor node against its core node (own row) | at most 20 mV | 9.0 mV | 10.7 mV (ff_cold) | schematic, sensor bench |
 | eisel_ctrl against its reference, RTL and gate netlist, 4096 vectors | no failure | 0 failures | | logic bench, Icarus |
 | output bits still unknown once the inputs are driven, RTL and gate netlist | none | 0 | | logic bench, Icarus |
 | eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
@@ -79,7 +79,7 @@ The first builds everything and signs it off, and the second runs the tests of t
 | signoff/eisel_core.toml | analog | the drawn core alone: DRC, LVS, extraction and its gain row; the planted layout fault |
 | signoff/eisel_schematic.toml | models | the design's own rows whose benches probe inside the core, on the schematic cells; no locked limits |
 
-One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`. The calibration bench simulates 569 dies, which took 711 s on 8 workers (one die at 25 codes takes 27.4 s alone on the extracted core). `.ci/run` took CI_WALL on 8 cores.
+One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`. The calibration bench simulates 569 dies, which took 711 s on 8 workers (one die at 25 codes takes 27.4 s alone on the extracted core). `.ci/run` took 920 s (15.3 minutes) on a clean clone on 8 cores.
 
 Runs outside CI, whose results are committed:
 
