@@ -534,7 +534,7 @@ The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the 
      - 0.020
      - 0.002
 
-The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. At the crossing of ff, 85 C and 1.62 V it is 0.70 uA with low and with high passives (``make crossings``).
+The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. At the crossing of ff, 85 C and 1.62 V it is 0.74 uA with low and with high passives (``make crossings``).
 
 The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corner's process and passives. The trim bench's readings in ``signoff run signoff/eisel.toml`` (extracted core) are:
 
@@ -702,7 +702,7 @@ Known limits
 - The sensor has no capacitors, so the capacitor draw is invisible to the network.
 - At the test condition every held-out die passes at every code, so pick_pass_pct is 100% and the pass ratios do not tell the pick from no trim. The corners that matter for the pick are covered by the trim map's guard band instead.
 - Ten codes with low bias are kept out of the pick, because their NF at ss_hot is within 0.15 dB of the 4.3 dB NF target or above it, although they meet the specification's 5 dB.
-- At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is 1.62 dB, above the 1.5 dB of its own row (``make crossings``).
+- At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is 1.60 dB with the picked code (2 and 3), above the 1.5 dB of its own row (``make crossings``).
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm. It is systematic, because the benches read through the same load.
 - At ss and -40 C, VCP sits at VSS, so the PMOS cascode bias has no range left there.
 - The noise figure is an estimate from .noise. The mixer is modelled by its switches held on, each into a noiseless 1 kohm.

@@ -141,7 +141,7 @@ Runs outside CI, whose results are committed:
 
 ## Crossing runs
 
-`make crossings` runs trim, top, stability and startup on the extracted core, and headroom, loops, rf_bank and sensor on the schematic, once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, and typical transistors with high and with low passives. Over these six with nominal codes, gain is 18.5 to 21.1 dB, NF 2.34 to 4.03 dB, S11 at most -14.1 dB, mu at least 1.180, start-up at most 1.78 us, the phase error at most 8.1 degrees, headroom at least 0.121 V, the loop margin at least 68.8 degrees, the bank's step error at most 0.88% and the sensor's off current at most 0.70 uA. One own row misses: the amplitude imbalance is 1.62 dB at fast and cold with low passives, against 1.5 dB. It stands in signoff/pending.
+`make crossings` runs trim, top, stability and startup on the extracted core, and headroom, loops, rf_bank and sensor on the schematic, once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, and typical transistors with high and with low passives. The trim bench applies the code that the committed network picks (bias 2 with RF 2 or 3). Over these six, gain is 18.7 to 21.1 dB, NF 2.27 to 3.93 dB, S11 at most -14.2 dB, mu at least 1.180, start-up at most 1.78 us, the phase error at most 8.1 degrees, headroom at least 0.121 V, the loop margin at least 68.8 degrees, the bank's step error at most 0.88%, the sensor's off current at most 0.74 uA and its tracking at most 11.6 mV. Every reading lies in the training range, and the model's gain error is at most 0.09 dB. One own row misses: the amplitude imbalance is 1.60 dB at fast and cold with low passives (RF code 3), against 1.5 dB. It stands in signoff/pending.
 
 ## Not done yet
 
