@@ -395,7 +395,7 @@ Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes) the gain is 
 Noise budget
 ------------
 
-The trim bench lists each device's part of the noise factor at 1 GHz, in units of the source's own noise at the simulation temperature. The extraction renumbers devices, so the budget below comes from ``signoff sim signoff/eisel_schematic.toml trim --corner tt`` (schematic with estimated wire loads, NF 2.76 dB, noise factor 1.89 referred to 290 K).
+The trim bench lists each device's part of the noise factor at 1 GHz, in units of the source's own noise at the simulation temperature. The extraction renumbers devices, so the budget below comes from ``signoff sim signoff/eisel_schematic.toml trim --corner tt`` (schematic with estimated wire loads, nominal codes, run before the network was committed, NF 2.76 dB, noise factor 1.89 referred to 290 K).
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +656,7 @@ eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 365.1 b
 - The sensor's devices and the core's bias devices share rows of their own kind (PMOS, NMOS, resistors of one width), in the core's orientation.
 - Only VSS taps the substrate. Ports are labelled on metal 2 in the top cell.
 
-The wiring moves the figures as follows, extracted (``signoff run signoff/eisel.toml``) against the schematic with estimated wire loads (``signoff sim signoff/eisel_schematic.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0``), nominal codes:
+The wiring moves the figures as follows at code 2 and 2, extracted (``signoff run signoff/eisel.toml``, where the network picks that code at the four corners) against the schematic with estimated wire loads (``signoff sim signoff/eisel_schematic.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0``, run with the nominal codes before the network was committed):
 
 .. list-table::
    :header-rows: 1
