@@ -139,9 +139,7 @@ def codes_only_fom(training, held_out):
 
 def main():
     corner = top.corner_from_environment()
-    if (corner.process, corner.vdd, corner.temp) != ("tt", session.TEST_VDD, session.TEST_TEMP):
-        raise SystemExit(f"the calibration bench runs at the test condition (tt, {session.TEST_VDD} V, "
-                         f"{session.TEST_TEMP} C), not at {corner.name}")
+    session.require_test_condition(corner, "calibration")
     kit = dies.KitCorners()
     base = corner.header.read_text()
 

@@ -129,9 +129,7 @@ def simulate_die(corner, kit, base, seed):
 
 def main():
     corner = top.corner_from_environment()
-    if (corner.process, corner.vdd, corner.temp) != ("tt", session.TEST_VDD, session.TEST_TEMP):
-        raise SystemExit(f"the spread bench runs at the test condition (tt, {session.TEST_VDD} V, {session.TEST_TEMP} C), "
-                         f"not at {corner.name}")
+    session.require_test_condition(corner, "spread")
     kit = dies.KitCorners()
     base = corner.header.read_text()
 

@@ -3,11 +3,17 @@ from dataclasses import replace
 import numpy as np
 
 from eisel import bench, ngspice, raw, top
+from eisel.model import FIGURES
 
 TEST_VDD = 1.8
 TEST_TEMP = 27
 EVERY_CODE = tuple((bias_code, rf_code) for bias_code in range(5) for rf_code in range(5))
-FIGURES = ("gain_db", "nf_db", "s11_db")
+
+
+def require_test_condition(corner, bench_name):
+    if (corner.process, corner.vdd, corner.temp) != ("tt", TEST_VDD, TEST_TEMP):
+        raise SystemExit(f"the {bench_name} bench runs at the test condition (tt, {TEST_VDD} V, {TEST_TEMP} C), "
+                         f"not at {corner.name}")
 
 
 # TESTER READOUT
@@ -27,13 +33,13 @@ def readings(log):
 
 
 # RF AT THE TEST CONDITION
-def code_lines(codes):
-    """AC and noise at each code, appended to ac.raw and noise.raw in code order."""
+def code_lines(codes, high=TEST_VDD):
+    """AC and noise at each code, appended to ac.raw and noise.raw in code order; high is the pins' level."""
     lines = ["set appendwrite"]
     for bias_code, rf_code in codes:
         # After noise the current plot is its spectrum, so write needs no setplot. Each
         # noise plot of the extracted core holds about 150 MB, so plots are destroyed once written.
-        lines += [top.alter_pins(bias_code, rf_code, False, 15, TEST_VDD),
+        lines += [top.alter_pins(bias_code, rf_code, False, 15, high),
                   f"ac dec 20 {bench.BAND_HZ[0]:g} {bench.BAND_HZ[1]:g}",
                   f"write ac.raw v(rfin) i({top.SOURCE}) v(outp) v(outn)",
                   f"noise v(outp,outn) {top.SOURCE} lin 1 {bench.REPORT_HZ:g} {bench.REPORT_HZ:g} 1",
@@ -62,15 +68,21 @@ def run_die(corner, codes, title, read_sensor=True):
     deck = folder / "die.spice"
     deck.write_text(top.circuit(corner, title) + "\n".join(control))
     log = ngspice.run(deck, folder)
+    figures = code_figures(corner, codes)
+    for stale in ("ac.raw", "noise.raw"):
+        (folder / stale).unlink()
+    return (readings(log) if read_sensor else None), figures
 
-    ac_plots = raw.read_raw(folder / "ac.raw").plots
-    noise_plots = raw.read_raw(folder / "noise.raw").plots
+
+def code_figures(corner, codes):
+    """{code: {figure: value}} from the ac.raw and noise.raw that code_lines left in the corner's folder."""
+    ac_plots = raw.read_raw(corner.folder / "ac.raw").plots
+    noise_plots = raw.read_raw(corner.folder / "noise.raw").plots
     if len(ac_plots) != len(codes) or len(noise_plots) != len(codes):
-        raise ngspice.NgspiceError(f"{folder}: {len(ac_plots)} AC and {len(noise_plots)} noise plots for {len(codes)} codes")
+        raise ngspice.NgspiceError(f"{corner.folder}: {len(ac_plots)} AC and {len(noise_plots)} noise plots "
+                                   f"for {len(codes)} codes")
     figures = {}
     for code, ac, spectrum in zip(codes, ac_plots, noise_plots):
         found = bench.trim_figures(corner, ac, spectrum)
         figures[tuple(code)] = {figure: found[figure] for figure in FIGURES}
-    for stale in ("ac.raw", "noise.raw"):
-        (folder / stale).unlink()
-    return (readings(log) if read_sensor else None), figures
+    return figures
