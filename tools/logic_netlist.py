@@ -134,12 +134,15 @@ def build(design, orders):
                 pins.append(SUPPLIES[pin])
                 continue
             bits = connections.get(pin)
+
+            # Yosys gives directions only for connected pins, so the unused side of a
+            # tie cell has none and is left open before the direction is looked up.
+            if not bits and kind == TIE_CELL:
+                pins.append(f"nc_{legal(name)}_{pin}")
+                continue
             direction = directions.get(pin)
             if direction is None:
                 raise NetlistError(f"pin {pin} of {kind} is in the kit's cell SPICE but not in the Liberty")
-            if not bits and kind == TIE_CELL:
-                pins.append(f"nc_{legal(name)}_{pin}")  # unused side of the tie cell
-                continue
             if not bits:
                 raise NetlistError(f"pin {pin} of cell {name} ({kind}) is unconnected")
             if len(bits) != 1 or isinstance(bits[0], str):
