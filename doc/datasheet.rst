@@ -171,7 +171,7 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - 2.21 us (ff_cold)
      - 2.8 us
      - extracted, main run, startup bench
-   * - eisel_ctrl against its reference, RTL and gates, 4096 vectors
+   * - eisel_ctrl against its reference, RTL and gates, 2048 vectors (every word of the 11 input bits)
      - no failure
      - 0
      -

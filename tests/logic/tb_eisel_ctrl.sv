@@ -11,6 +11,9 @@ module tb_eisel_ctrl;
 
     eisel_ctrl dut (.*);
 
+    localparam int INPUTS = $bits({sense_en, sense_sel, rf_code, bias_code});
+    localparam int WORDS = 1 << INPUTS;
+
     // REFERENCE
     function automatic logic [3:0] ones(input int count);
         return 4'((1 << count) - 1);
@@ -26,19 +29,26 @@ module tb_eisel_ctrl;
     logic       idle_ref;
     int         failures = 0;
     int         vectors = 0;
+    bit         applied [WORDS];
 
     // SWEEP
+    // The count is of distinct words read back from the input pins, so a loop
+    // that repeats or skips words shows in it.
     initial begin
-        for (int word = 0; word < 4096; word++) begin
-            {sense_en, sense_sel, rf_code, bias_code} = 12'(word);
+        for (int word = 0; word < WORDS; word++) begin
+            {sense_en, sense_sel, rf_code, bias_code} = INPUTS'(word);
             #1;
+
+            if (!applied[{sense_en, sense_sel, rf_code, bias_code}]) begin
+                applied[{sense_en, sense_sel, rf_code, bias_code}] = 1;
+                vectors++;
+            end
 
             leg_ref      = ones(trim(bias_code));
             rf_short_ref = ones(4 - trim(rf_code));
             sel_ref      = (sense_en && sense_sel < 10) ? 10'(1 << sense_sel) : 10'd0;
             idle_ref     = sel_ref == 0;
 
-            vectors++;
             if (leg !== leg_ref || rf_short !== rf_short_ref || sel !== sel_ref
                     || idle !== idle_ref || sense_on !== sense_en) begin
                 failures++;
@@ -47,6 +57,7 @@ module tb_eisel_ctrl;
                              bias_code, rf_code, sense_en, sense_sel, leg, rf_short, sel, idle, sense_on);
             end
         end
+        $display("inputs = %0d", INPUTS);
         $display("vectors = %0d", vectors);
         $display("failures = %0d", failures);
         $finish;

@@ -47,7 +47,7 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
 | sensor current with SENSE_EN low (own row) | at most 1 uA | 0.005 uA | 0.020 uA (ss_hot) | schematic, sensor bench |
 | sensor node against its core node (own row) | at most 20 mV | 9.0 mV | 10.7 mV (ff_cold) | schematic, sensor bench |
-| eisel_ctrl against its reference, RTL and gate netlist, 4096 vectors | no failure | 0 failures | | logic bench, Icarus |
+| eisel_ctrl against its reference, RTL and gate netlist, 2048 vectors (every word of the 11 input bits) | no failure | 0 failures | | logic bench, Icarus |
 | output bits still unknown once the inputs are driven, RTL and gate netlist | none | 0 | | logic bench, Icarus |
 | eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
 | eisel_ctrl worst setup or hold slack at ss_n40C_1v60 Liberty, 5% derate | at least 0 ns | 3.70 ns | | flow bench |
@@ -120,7 +120,7 @@ Runs outside CI, whose results are committed:
 | startup | main | settle_us after a 1 us supply ramp, with the sensor on, against the operating point |
 | iip3 | main | iip3_dbm from a two-tone transient at 490 and 510 MHz |
 | kick | main | how fast a current kick at RFIN and OUTN dies, at codes 0 and 4; no row, run at ss_cold and ff_cold |
-| logic | main | failures of the RTL and the gate netlist against a reference over all 4096 input vectors, and unknown_outputs, the output bits still unknown once the inputs are driven from unknown; Icarus, no corner |
+| logic | main | failures of the RTL and the gate netlist against a reference over all 2048 words of the 11 input bits, counted as distinct words applied, and unknown_outputs, the output bits unknown at any instant from 1 ps after the inputs are driven from unknown; Icarus, no corner |
 | spread | main | the die machinery's own checks, then gain, NF and S11 over 30 dies and a linear fit of gain from the sensor; no row |
 | core | drawn core | gain_db of eisel_core alone into the mixer load |
 | loops | schematic | the phase or gain margin of the gm-boost, bank and self-bias loops at codes 0, 2 and 4 |
