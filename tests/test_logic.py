@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +9,7 @@ from eisel import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 def patched_rtl(folder, patch=None):
@@ -67,3 +69,37 @@ def test_an_unknown_shorter_than_the_window_is_counted(tmp_path):
     assert icarus.simulate("tb_eisel_ctrl_reset", "rtl", [rtl], tmp_path)["unknown_outputs"] == 2048
     assert icarus.simulate("tb_eisel_ctrl", "rtl", [rtl], tmp_path)["failures"] == 0
 
+
+# SYNTHESIS CHECKS
+def synthesise(folder, patch=None):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not shutil.which("yosys"):
+        pytest.fail("synthesis needs PDK_ROOT and yosys")
+    patched_rtl(folder, patch)
+    shutil.copytree(ROOT / "synth", folder / "synth")
+    (folder / "build/logic").mkdir(parents=True)
+    (folder / "build/logic" / Path(LIBERTY).name).symlink_to(Path(pdk_root) / LIBERTY)
+    result = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "synth/eisel_ctrl.ys"], cwd=folder,
+                            capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"), timeout=120)
+    return result.returncode, (folder / "yosys.log").read_text()
+
+
+def test_synthesis_passes_on_the_rtl(tmp_path):
+    code, log = synthesise(tmp_path)
+    assert code == 0, log[-2000:]
+    assert (tmp_path / "build/logic/eisel_ctrl.json").is_file()
+
+
+def test_a_latch_built_as_loops_stops_synthesis_before_mapping(tmp_path):
+    code, log = synthesise(tmp_path, CASES / "latch_bias_default.patch")
+    assert code != 0
+    assert "ERROR: Found 4 problems in 'check -assert'" in log
+    assert "Executing HILOMAP pass" not in log
+    assert not (tmp_path / "build/logic/eisel_ctrl.json").exists()
+
+
+def test_an_inferred_latch_stops_synthesis(tmp_path):
+    code, log = synthesise(tmp_path, CASES / "latch_sense_on.patch")
+    assert code != 0
+    assert "ERROR: Assertion failed: selection is not empty" in log
+    assert not (tmp_path / "build/logic/eisel_ctrl.json").exists()
