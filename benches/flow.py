@@ -5,6 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from eisel import icarus  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "eisel_ctrl" / "config.mk"
 SDC = ROOT / "flow" / "eisel_ctrl" / "constraint.sdc"
@@ -73,6 +77,21 @@ def corner_slack(corner, liberty, results, folder):
     return slack
 
 
+def routed_function(results, folder):
+    """The logic bench's testbenches on the routed netlist, which holds the flow's own cells and port buffers."""
+    netlist = results / "6_final.v"
+    if not netlist.exists():
+        fail(f"{netlist} is missing")
+    found = {}
+    try:
+        for testbench, name in icarus.TESTBENCHES.items():
+            found[name] = icarus.simulate(testbench, "routed", [netlist] + icarus.cell_models(), folder / "icarus",
+                                          icarus.GATE_DEFINES)[name]
+    except icarus.IcarusError as error:
+        fail(f"the routed netlist could not be simulated: {error}")
+    return found
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work = folder / "orfs"
@@ -92,6 +111,11 @@ def main():
 
     # ROUTING
     print(f"drc_violations = {drc_violations(reports, logs)}")
+
+    # ROUTED NETLIST
+    print(f"# {', '.join(icarus.TESTBENCHES)} on 6_final.v, {2 ** icarus.INPUT_BITS} vectors each")
+    for name, count in routed_function(results, folder).items():
+        print(f"routed_{name} = {count}")
 
     # TIMING
     final = logs / "6_report.json"

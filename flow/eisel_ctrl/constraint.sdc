@@ -8,8 +8,13 @@ set period 10.0
 create_clock -name vclk -period $period
 
 # BOUNDARY
-set_input_delay [expr {0.2 * $period}] -clock vclk [all_inputs]
-set_output_delay [expr {0.2 * $period}] -clock vclk [all_outputs]
+# The 2 ns budgets bound the latest edges only. The earliest are given as 0,
+# because OpenSTA checks no hold at a port that has a max delay alone, and a
+# 2 ns min delay on both sides would add 4 ns to every hold slack.
+set_input_delay -max [expr {0.2 * $period}] -clock vclk [all_inputs]
+set_input_delay -min 0 -clock vclk [all_inputs]
+set_output_delay -max [expr {0.2 * $period}] -clock vclk [all_outputs]
+set_output_delay -min 0 -clock vclk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # About one W 25 um switch gate in the feedback bank with its wire.
