@@ -57,6 +57,16 @@ rtester sense_out 0 1meg
 ctester sense_out 0 10p
 
 .control
+* Vectors that the code loop fills must exist before the first analysis, in the
+* constant plot, because ngspice cannot index a vector that it is creating.
+let rf_ratio = vector(5)
+let rf_wanted = vector(5)
+let rf_wanted[0] = 0.7
+let rf_wanted[1] = 0.85
+let rf_wanted[2] = 1
+let rf_wanted[3] = 1.15
+let rf_wanted[4] = 1.3
+
 tran 5p 14n
 let vdiff = v(outp) - v(outn)
 meas tran vout_pp pp vdiff from=10n to=14n
@@ -64,20 +74,33 @@ let gain_db = 20*log10(vout_pp/2/3.1623e-3)
 print gain_db
 meas tran sense_volts avg v(sense_out) from=10n to=14n
 
-* feedback trim direction through the logic: bank resistance over its base segment
-alterparam rf_bit1=0
-reset
-op
-ac lin 1 100e6 100e6
-let rf_ratio_code0 = mag(v(xtop.xdrawn.xbank_bank) - v(rfin)) / mag(v(xtop.xdrawn.xbank_bank) - v(xtop.xdrawn.xbank_tap0))
+* FEEDBACK BANK THROUGH THE LOGIC
+* The bank's resistance over its base segment (bank to tap0) at each RF code set
+* on the pins. Code n closes 4-n shorts, so against code 2 it should step by the
+* 0.15 of one of the bank's ten equal units: 0.7, 0.85, 1, 1.15 and 1.3.
+foreach code 0 1 2 3 4
+  let bit0 = $code % 2
+  let bit1 = floor($code / 2) % 2
+  let bit2 = floor($code / 4)
+  alterparam rf_bit0 = $&bit0
+  alterparam rf_bit1 = $&bit1
+  alterparam rf_bit2 = $&bit2
+  reset
+  ac lin 1 100e6 100e6
+  let rf_ratio[$code] = mag(v(xtop.xdrawn.xbank_bank) - v(rfin)) / mag(v(xtop.xdrawn.xbank_bank) - v(xtop.xdrawn.xbank_tap0))
+  destroy
+end
+let rf_ratio_code0 = rf_ratio[0]
+let rf_ratio_code4 = rf_ratio[4]
+let rf_trim_span = rf_ratio_code4 / rf_ratio_code0
 print rf_ratio_code0
-alterparam rf_bit2=1
-reset
-op
-ac lin 1 100e6 100e6
-let rf_ratio_code4 = mag(v(xtop.xdrawn.xbank_bank) - v(rfin)) / mag(v(xtop.xdrawn.xbank_bank) - v(xtop.xdrawn.xbank_tap0))
 print rf_ratio_code4
-let rf_trim_span = rf_ratio_code4 / ac1.rf_ratio_code0
 print rf_trim_span
+
+setplot const
+let rf_step = rf_ratio / rf_ratio[2]
+print rf_step
+let rf_step_error_pct = vecmax(100 * abs(rf_step / rf_wanted - 1))
+print rf_step_error_pct
 .endc
 .end
