@@ -221,3 +221,33 @@ The model_gain_error_mismatch row (at most 0.5 dB between predicted and simulate
 
 1. The first sensor read VR_S at the top of RBIAS, fed by MPG, a single 5 um finger at L 0.15 um that copies VBP at half the current with no cascode. A linear fit of each die's draws from the ten readings on the 500 training dies left 2.3% of the NMOS draw's variance and 1.2% of the PMOS draw's, but 35% of the resistor draw's, and the gain at one code follows the resistor draw (correlation 0.94 over the held-out dies). The network's held-out gain RMS error was 0.196 dB, and a linear fit at one code from the ten readings did no better (0.18 dB), so the readings, not the fit, set the error.
 2. One RT unit (RI) now sits in the mirror's sensor leg below VBP_S, and VR_S is its bottom, so VBP_S - VR_S is the copy of IREF through the mirror's L 4 um leg times one RT unit. The resistor draw's variance left by a linear fit fell to 1.6%, the held-out gain RMS error to 0.122 dB, the largest held-out gain error to 0.316 dB, and the worst mismatch sample at tt to 0.136 dB. The drawn core passed DRC and LVS with RI at the first try (``signoff run signoff/eisel_core.toml --only drc,lvs``), and the sensor tracking row holds, with rbias_top, now off the mux, probed beside the core's vr.
+
+Tie cell in the logic netlister
+-------------------------------
+
+A decoder row that leaves an output constant (code 4 of the bias legs at 0111, tried in a scratch copy of the RTL) stopped ``make logic`` with "pin HI of sky130_fd_sc_hd__conb_1 is in the kit's cell SPICE but not in the Liberty". Yosys writes pin directions only for the connected pins of a cell, and the netlister looked up the direction before its branch for the open side of a tie cell. The open side is now handled first, and tests/cases/tie_netlist.json holds a tie to each rail.
+
+Latch passed synthesis as loops of gates
+----------------------------------------
+
+With a default row taken out of the bias decoder (tests/cases/latch_bias_default.patch), the frontend built the latch as four loops of logic. The script ran ``check -assert`` only after cell mapping, where the loops were no longer reported, and the reset test on the gate netlist found 6144 unknown output bits while the RTL run found none. The script now runs ``check -assert`` and refuses every latch cell before mapping, and the planted loop stops it with four problems. The reset test now samples every output 1 ps after the drive and at every later change, because it sampled once, 5 ns after the drive, and an unknown of 0.5 ns (tests/cases/short_unknown.patch) went through.
+
+Logic bench applied half its vectors twice
+------------------------------------------
+
+The exhaustive testbench wrote a 12-bit loop into the 11 input bits, so its 4096 vectors were 2048 words applied twice. The loop is now sized from the input width, and both testbenches count the distinct words read back from the pins (2048), which the bench checks against every word of 11 bits.
+
+Routed netlist not simulated
+----------------------------
+
+The OpenROAD flow resynthesises the RTL and adds port buffers, so the routed netlist (30 logic cells, among them o21ai_0 and or3b_4 that our script does not use, and 31 buffers) is not the 29-cell netlist that the top level simulates. The flow bench now runs both logic testbenches on 6_final.v with the kit's cell models, and the routed_function and routed_reset rows hold them at zero.
+
+Hold check that could not fail
+------------------------------
+
+The 2 ns input and output delays of the flow's constraints applied to min as well as max, so every hold slack was 4 ns plus the shortest path (4.22 ns at ff_n40C_1v95). The 2 ns now bound max only. OpenSTA checks no hold at a port with a max delay alone, so the min delays are given as 0. In the flow bench at tt the hold slack is 0.638 ns at ss_n40C_1v60 and 0.223 ns at ff_n40C_1v95, and setup is 3.698 and 5.359 ns.
+
+Short order not checked through the logic
+-----------------------------------------
+
+The top bench compared RF codes 0 and 4 only, where every short is on or off. With the SHORT bus reversed in a scratch copy of eisel_top, its span stayed 1.859 and only the gain moved (20.29 to 19.68 dB at tt). The bench now sets all five RF codes on the pins and compares each bank ratio to code 2 with 0.7, 0.85, 1, 1.15 and 1.3 (rf_trim_steps row, at most 2%). On the extracted core it reads 0.23% at tt, and the reversed bus gives 43.0%.
