@@ -240,7 +240,7 @@ The exhaustive testbench wrote a 12-bit loop into the 11 input bits, so its 4096
 Routed netlist not simulated
 ----------------------------
 
-The OpenROAD flow resynthesises the RTL and adds port buffers, so the routed netlist (30 logic cells, among them o21ai_0 and or3b_4 that our script does not use, and 31 buffers) is not the 29-cell netlist that the top level simulates. The flow bench now runs both logic testbenches on 6_final.v with the kit's cell models, and the routed_function and routed_reset rows hold them at zero.
+The OpenROAD flow resynthesises the RTL and adds port buffers, so the routed netlist is not the netlist that the top level simulates. In the flow bench's run at tt it holds 29 logic cells, among them o21ai_0 and or3b_4 that our script does not use, and 31 port buffers, where our own synthesis gives a different netlist of 29 cells. The flow bench now runs both logic testbenches on 6_final.v with the kit's cell models, and the routed_function and routed_reset rows hold them at zero.
 
 Hold check that could not fail
 ------------------------------
