@@ -15,9 +15,10 @@ from eisel import dies, model, session, top
 
 TRAINING_SEEDS = range(11001, 11501)
 HELD_OUT_SEEDS = range(12001, 12061)
-KIT_DIES = [(fet, passive) for fet in ("tt", "ss", "ff") for passive in ("nom", "high", "low")]
+KIT_DIES = [(fet, passive) for fet in ("tt", "ss", "ff", "fs", "sf") for passive in ("nom", "high", "low")]
 NETWORK_SEED = 1
-WORKERS = int(os.environ.get("EISEL_WORKERS", str(os.cpu_count() or 1)))
+# the cores this process may run on, so a run under taskset keeps to them
+WORKERS = int(os.environ.get("EISEL_WORKERS", str(len(os.sched_getaffinity(0)))))
 GENERATOR = "make model: benches/calibration.py through signoff sim at tt, fitted by eisel/model.py"
 
 
@@ -49,14 +50,15 @@ def simulate(corner, task):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     die_corner = session.test_corner(corner, folder / "header.spice", folder)
+    start = time.monotonic()
     voltages, figures = session.run_die(die_corner, codes, f"Eisel calibration die {label}")
-    return group, label, voltages, figures
+    return group, label, voltages, figures, time.monotonic() - start
 
 
 def rows_of(records):
     """Model inputs and targets, one row for each die and code."""
     inputs, targets = [], {figure: [] for figure in model.FIGURES}
-    for _, _, voltages, figures in records:
+    for _, _, voltages, figures, _ in records:
         for code, found in figures.items():
             inputs.append([*voltages, *code])
             for figure in model.FIGURES:
@@ -68,7 +70,7 @@ def write_dies(records, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["group", "die", *model.INPUTS, *model.FIGURES])
-        for group, label, voltages, figures in records:
+        for group, label, voltages, figures, _ in records:
             for code, found in figures.items():
                 writer.writerow([group, label, *(f"{volts:.7g}" for volts in voltages), *code,
                                  *(f"{found[figure]:.6g}" for figure in model.FIGURES)])
@@ -96,7 +98,7 @@ def score(network, held_out, excluded):
         figures[f"fom_gain_b{code[0]}_r{code[1]}"] = model.fom(predicted["gain_db"][at], targets["gain_db"][at])
 
     picked, nominal, best, in_range, per_die = [], [], [], 0, []
-    for _, label, voltages, found in held_out:
+    for _, label, voltages, found, _ in held_out:
         chosen = model.pick(network, voltages, excluded)
         in_range += chosen.in_range
         code = (chosen.bias_code, chosen.rf_code)
@@ -146,8 +148,10 @@ def main():
     # training, kit-corner and held-out dies
     tasks = [("training", f"train_{seed}", dies.die_header(base, dies.draw_die(seed), kit), training_codes(index))
              for index, seed in enumerate(TRAINING_SEEDS)]
-    tasks += [("kit", f"kit_{fet}_{passive}", kit_die_header(base, fet, passive), list(session.EVERY_CODE))
-              for fet, passive in KIT_DIES]
+    # The kit-corner dies only widen the training set, so they take the five codes of a
+    # training die. Only the held-out dies need all 25 codes, for the pick and its score.
+    tasks += [("kit", f"kit_{fet}_{passive}", kit_die_header(base, fet, passive), training_codes(index))
+              for index, (fet, passive) in enumerate(KIT_DIES)]
     tasks += [("held_out", f"held_{seed}", dies.die_header(base, dies.draw_die(seed), kit), list(session.EVERY_CODE))
               for seed in HELD_OUT_SEEDS]
     # the long dies go first, so no worker is left with one at the end
@@ -164,8 +168,8 @@ def main():
     # retrain, then score it and the committed network on the same dies
     x, targets = rows_of(training)
     retrained = model.train(x, targets, NETWORK_SEED, trained_on=(
-        f"{len(TRAINING_SEEDS)} dies (seeds {TRAINING_SEEDS.start} to {TRAINING_SEEDS.stop - 1}) at five codes each "
-        f"and {len(KIT_DIES)} kit-corner dies at 25 codes, tt 27 C 1.8 V, extracted core; held-out seeds "
+        f"{len(TRAINING_SEEDS)} dies (seeds {TRAINING_SEEDS.start} to {TRAINING_SEEDS.stop - 1}) "
+        f"and {len(KIT_DIES)} kit-corner dies at five codes each, tt 27 C 1.8 V, extracted core; held-out seeds "
         f"{HELD_OUT_SEEDS.start} to {HELD_OUT_SEEDS.stop - 1}"))
     retrained.rms_error = model.prediction_rms(retrained, *rows_of(held_out))
     model.save(retrained, corner.folder / "network.txt", GENERATOR)
@@ -176,9 +180,13 @@ def main():
         scores[name], per_die = score(network, held_out, excluded)
         write_picks(per_die, corner.folder / f"picks_{name}.csv")
 
-    print(f"# {len(TRAINING_SEEDS)} training dies at five codes, {len(KIT_DIES)} kit-corner dies and "
+    print(f"# {len(TRAINING_SEEDS)} training and {len(KIT_DIES)} kit-corner dies at five codes, "
           f"{len(HELD_OUT_SEEDS)} held-out dies at 25 codes, tt, {session.TEST_TEMP} C, {session.TEST_VDD} V, "
           f"{WORKERS} workers, {elapsed:.0f} s")
+    for codes in sorted({len(record[3]) for record in records}):
+        times = [record[4] for record in records if len(record[3]) == codes]
+        print(f"# a die at {codes} codes: {np.median(times):.1f} s median, {max(times):.1f} s longest, "
+              f"{len(times)} dies, {sum(times):.0f} worker-seconds")
     print(f"# codes kept out by the trim map: {' '.join(f'b{b}r{r}' for b, r in sorted(excluded)) or 'none'}")
     print("# the worse of the retrained and the committed network")
     print(f"fom_gain = {max(found['fom_gain'] for found in scores.values()):.4f}")
