@@ -58,7 +58,7 @@ def simulate(corner, task):
 def rows_of(records):
     """Model inputs and targets, one row for each die and code."""
     inputs, targets = [], {figure: [] for figure in model.FIGURES}
-    for _, _, voltages, figures, _ in records:
+    for _, _, voltages, figures in records:
         for code, found in figures.items():
             inputs.append([*voltages, *code])
             for figure in model.FIGURES:
@@ -70,7 +70,7 @@ def write_dies(records, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["group", "die", *model.INPUTS, *model.FIGURES])
-        for group, label, voltages, figures, _ in records:
+        for group, label, voltages, figures in records:
             for code, found in figures.items():
                 writer.writerow([group, label, *(f"{volts:.7g}" for volts in voltages), *code,
                                  *(f"{found[figure]:.6g}" for figure in model.FIGURES)])
@@ -98,7 +98,7 @@ def score(network, held_out, excluded):
         figures[f"fom_gain_b{code[0]}_r{code[1]}"] = model.fom(predicted["gain_db"][at], targets["gain_db"][at])
 
     picked, nominal, best, in_range, per_die = [], [], [], 0, []
-    for _, label, voltages, found, _ in held_out:
+    for _, label, voltages, found in held_out:
         chosen = model.pick(network, voltages, excluded)
         in_range += chosen.in_range
         code = (chosen.bias_code, chosen.rf_code)
@@ -159,7 +159,8 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         done = {record[1]: record for record in pool.map(lambda task: simulate(corner, task),
                                                          sorted(tasks, key=lambda task: -len(task[3])))}
-    records = [done[task[1]] for task in tasks]
+    records = [done[task[1]][:4] for task in tasks]
+    seconds = [(len(done[task[1]][3]), done[task[1]][4]) for task in tasks]
     elapsed = time.monotonic() - start
     write_dies(records, corner.folder / "dies.csv")
     training = [record for record in records if record[0] in ("training", "kit")]
@@ -183,8 +184,8 @@ def main():
     print(f"# {len(TRAINING_SEEDS)} training and {len(KIT_DIES)} kit-corner dies at five codes, "
           f"{len(HELD_OUT_SEEDS)} held-out dies at 25 codes, tt, {session.TEST_TEMP} C, {session.TEST_VDD} V, "
           f"{WORKERS} workers, {elapsed:.0f} s")
-    for codes in sorted({len(record[3]) for record in records}):
-        times = [record[4] for record in records if len(record[3]) == codes]
+    for codes in sorted({count for count, _ in seconds}):
+        times = [taken for count, taken in seconds if count == codes]
         print(f"# a die at {codes} codes: {np.median(times):.1f} s median, {max(times):.1f} s longest, "
               f"{len(times)} dies, {sum(times):.0f} worker-seconds")
     print(f"# codes kept out by the trim map: {' '.join(f'b{b}r{r}' for b, r in sorted(excluded)) or 'none'}")
