@@ -75,7 +75,7 @@ plots: netlists logic layout layout-png
 
 # CROSSINGS
 # Once-off runs at the corner crossings that CI does not cover; the table is committed.
-CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,ff_cold_low,tt_high,tt_low
+CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,ff_cold_low,tt_high,tt_low,fs_cold,fs_hot,sf_cold,sf_hot,ff_hot_hv
 
 crossings: netlists logic layout
 	-signoff sim benches/crossings.toml trim top stability startup --corner $(CROSSINGS) --samples 0 | tee build/crossings.log
