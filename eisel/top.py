@@ -12,7 +12,8 @@ SOURCE = "vs"
 SOURCE_RESISTOR = "rsrc"
 SOURCE_EMF = 2.0  # AC magnitude of vs, so the available voltage is 1
 SOURCE_LINE = f"{SOURCE} src 0 dc 0 ac {SOURCE_EMF:g}"
-IREF_AMPS = 100e-6
+# a corner with params = {iref = ...} sets the reference current, 100 uA otherwise
+IREF_AMPS = float(os.environ.get("SIGNOFF_IREF", "100e-6"))
 PATHS = {"eisel_top": "xtop", "eisel_core": "xtop.xdrawn", "lna_core": "xtop.xdrawn.xcore",
          "rf_bank": "xtop.xdrawn.xbank", "replica_sensor": "xtop.xdrawn.xsensor"}
 SENSE_NODES = ("rfin_s", "outp_s", "outn_s", "n1_s", "p1_s", "vbp_s", "vbg_s", "vcn_s", "vcp_s", "vr_s")
