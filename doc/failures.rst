@@ -221,3 +221,15 @@ The model_gain_error_mismatch row (at most 0.5 dB between predicted and simulate
 
 1. The first sensor read VR_S at the top of RBIAS, fed by MPG, a single 5 um finger at L 0.15 um that copies VBP at half the current with no cascode. A linear fit of each die's draws from the ten readings on the 500 training dies left 2.3% of the NMOS draw's variance and 1.2% of the PMOS draw's, but 35% of the resistor draw's, and the gain at one code follows the resistor draw (correlation 0.94 over the held-out dies). The network's held-out gain RMS error was 0.196 dB, and a linear fit at one code from the ten readings did no better (0.18 dB), so the readings, not the fit, set the error.
 2. One RT unit (RI) now sits in the mirror's sensor leg below VBP_S, and VR_S is its bottom, so VBP_S - VR_S is the copy of IREF through the mirror's L 4 um leg times one RT unit. The resistor draw's variance left by a linear fit fell to 1.6%, the held-out gain RMS error to 0.122 dB, the largest held-out gain error to 0.316 dB, and the worst mismatch sample at tt to 0.136 dB. The drawn core passed DRC and LVS with RI at the first try (``signoff run signoff/eisel_core.toml --only drc,lvs``), and the sensor tracking row holds, with rbias_top, now off the mux, probed beside the core's vr.
+
+Cascode bias at the skewed corners
+----------------------------------
+
+The headroom row (each core and sensor transistor at least 0.1 V above saturation at bias codes 0, 2 and 4) was first run at the kit's skewed process files and at fast and hot with a high supply. ``signoff sim signoff/eisel_schematic.toml headroom`` on the schematic misses at two corners. At fs, -40 C and 1.62 V, MP1C's margin is 0.060 V at bias code 4, and at ff, 85 C and 1.98 V, MPBC's is 0.057 V at bias code 0. At fs, 85 C and 1.62 V it holds at 0.106 V, set by MP1 at code 4. The sensor's copies follow, with MP1C at 0.086 V and MPBC at 0.074 V.
+
+The cause is the cascode bias. vcp sits two diode drops (MPD1 and MPD2) below vcp_top, and the diodes carry only 0.4 to 7 uA through RCS, so they run in weak inversion and VDD - vcp follows twice the PMOS threshold. At fs and -40 C both thresholds are high, vcp falls to 0.04 V and the diodes are nearly cut off, so MP1C's drain is held too close to its source. At 1.98 V the channel-length modulation of MPG and MNK (both at L 0.15 um) raises the current in RCP, and vcp sits 1.30 V below the supply against 1.19 V at fs, 85 C and 1.62 V, which leaves MPBC short. The two skewed hot and cold corners want vcp to move in opposite directions: at fs and -40 C it must rise by at least 40 mV, and at fs and 85 C it may rise by no more than 6 mV.
+
+1. Sizing within the present generator was swept on copies of the schematic netlist at the nine corners (the four locked ones, fs and sf at -40 C and 85 C, and ff at 85 C and 1.98 V). RCS at 46, 30 and 20 um lowered the worst margin to -0.017, -0.064 and -0.109 V. MPD2 at 20 or 80 um gave 0.030 and 0.068 V, RCP at 5 or 15 um 0.043 and -0.008 V. MPD1 at 20 or 40 um with MPD2 at 80 or 160 um and RCP at 10 or 16 um gave at best 0.067 V (MPD1 40 um, MPD2 80 um, RCP 16 um), with fs at -40 C and 85 C still below 0.1 V.
+2. MPD1's gate was tied to vcp, so that the two diodes act as one device of twice the length with one threshold, and RCP was lengthened (30 to 60 um) to make up the lost drop. MPD1 then runs in triode by design, which the row counts as a miss (0.009 V at best with RCP at 30 um), so this was not kept.
+
+No change was kept. A cascode bias that follows one threshold and the main devices' saturation voltage (a single diode at a current density set from IBIAS, in the usual low-voltage cascode form) is the next step, and it changes the drawn core and the sensor. The two corners stand in the schematic configuration, and the misses stand in signoff/pending.
