@@ -26,6 +26,12 @@ MAX_EVALUATIONS = 40
 # conditioned when two neurons fit the same feature, and stops weights drifting into saturation.
 RIDGE = 1e-4
 
+# A reading may leave its training range by this much and still count as in range. Beyond
+# the range the network extrapolates steeply: 10 mV moves the predicted gain by 3 to 3.5 dB,
+# against about 0.7 dB inside it. 1 mV therefore costs at most about 0.3 dB of the 0.5 dB
+# gain error allowed at the test condition, which the error inside the range leaves free.
+RANGE_MARGIN_V = 1e-3
+
 
 class ModelError(ValueError):
     pass
@@ -144,10 +150,23 @@ class Model:
         u = 2 * (rows - self.low) / (self.high - self.low) - 1
         return u[0] if single else u
 
-    def in_range(self, x):
+    def range_margin(self, x):
+        """Smallest distance of any voltage inside its training range widened by RANGE_MARGIN_V, negative when out.
+
+        The codes are not voltages and are held to their own range with no margin.
+        """
         rows, single = as_rows(x)
-        inside = np.all((rows >= self.low) & (rows <= self.high), axis=1)
-        return bool(inside[0]) if single else inside
+        voltages = rows[:, :VOLTAGES]
+        distance = np.minimum(voltages - (self.low[:VOLTAGES] - RANGE_MARGIN_V),
+                              (self.high[:VOLTAGES] + RANGE_MARGIN_V) - voltages).min(axis=1)
+        codes = rows[:, VOLTAGES:]
+        codes_inside = np.all((codes >= self.low[VOLTAGES:]) & (codes <= self.high[VOLTAGES:]), axis=1)
+        distance = np.where(codes_inside, distance, -np.inf)
+        return float(distance[0]) if single else distance
+
+    def in_range(self, x):
+        inside = np.asarray(self.range_margin(x)) >= 0
+        return bool(inside) if inside.ndim == 0 else inside
 
     def predict(self, x):
         """figure -> predictions for rows of raw inputs, or one float each for a single row."""
@@ -177,9 +196,15 @@ def train(x, targets, seed, *, trained_on=None, max_evaluations=MAX_EVALUATIONS)
 
 def prediction_rms(model, x, targets):
     """figure -> RMS of predicted minus simulated over the rows given (held-out rows for rms_error)."""
-    predicted = model.predict(as_rows(x)[0])
-    return {figure: float(np.sqrt(np.mean((predicted[figure] - np.asarray(targets[figure], float))**2)))
-            for figure in FIGURES}
+    rows = as_rows(x)[0]
+    predicted = model.predict(rows)
+    found = {}
+    for figure in FIGURES:
+        simulated = np.asarray(targets[figure], float)
+        if simulated.shape != (rows.shape[0],) or not np.all(np.isfinite(simulated)):
+            raise ModelError(f"{figure} needs one finite target for each row")
+        found[figure] = float(np.sqrt(np.mean((predicted[figure] - simulated)**2)))
+    return found
 
 
 # FIGURES OF MERIT
@@ -215,7 +240,8 @@ class Pick:
     bias_code: int
     rf_code: int
     margin: float      # smallest of the three margins at this code
-    in_range: bool     # every voltage within its training range
+    in_range: bool     # every voltage within its training range, widened by RANGE_MARGIN_V
+    range_margin: float  # volts to spare in the widened range, negative when out
     predicted: dict
 
 
@@ -242,9 +268,25 @@ def pick(model, voltages, excluded=()):
         return -smallest[index], abs(bias - NOMINAL[0]) + abs(rf - NOMINAL[1]), bias, rf
 
     best = min(range(len(codes)), key=rank)
-    inside = bool(np.all((voltages >= model.low[:VOLTAGES]) & (voltages <= model.high[:VOLTAGES])))
+    spare = model.range_margin(x[best])
     return Pick(bias_code=codes[best][0], rf_code=codes[best][1], margin=float(smallest[best]),
-                in_range=inside, predicted={figure: float(predicted[figure][best]) for figure in FIGURES})
+                in_range=spare >= 0, range_margin=spare,
+                predicted={figure: float(predicted[figure][best]) for figure in FIGURES})
+
+
+def range_margin_mv(chosen):
+    """The pick's range margin in mV."""
+    if not math.isfinite(chosen.range_margin):
+        raise ModelError("the pick's range margin is not finite")
+    return chosen.range_margin * 1e3
+
+
+def gain_error_db(chosen, simulated):
+    """Size of the picked code's predicted gain less its simulated gain."""
+    error = abs(chosen.predicted["gain_db"] - float(simulated["gain_db"]))
+    if not math.isfinite(error):
+        raise ModelError("the predicted or simulated gain is not finite")
+    return error
 
 
 # TRIM MAP GUARD
@@ -256,10 +298,14 @@ CORNER_LIMITS = {"gain_db": (13.0, "min"), "nf_db": (4.3, "max"), "s11_db": (-7.
 # (0.11 dB, 0.037 dB and 0.73 dB)
 GUARD = {"gain_db": 0.4, "nf_db": 0.15, "s11_db": 3.0}
 TRIM_MAP_COLUMNS = ("corner", "bias_code", "rf_code", *FIGURES, "misses")
+TRIM_MAP_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
-def excluded_codes(path, limits=CORNER_LIMITS, guard=GUARD):
-    """Every code that the trim map shows missing a limit, or within its guard band, at any corner."""
+def excluded_codes(path, limits=CORNER_LIMITS, guard=GUARD, corners=TRIM_MAP_CORNERS):
+    """Every code that the trim map shows missing a limit, or within its guard band, at any corner.
+
+    The map must hold each of the corners, and no other, with all 25 codes.
+    """
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -283,6 +329,9 @@ def excluded_codes(path, limits=CORNER_LIMITS, guard=GUARD):
             if margin < guard[figure]:
                 excluded.add(code)
 
+    if set(seen) != set(corners):
+        raise ModelError(f"{path}: the trim map holds the corners {', '.join(sorted(seen))}, "
+                         f"not {', '.join(sorted(corners))}")
     every = sorted((bias, rf) for bias in CODES for rf in CODES)
     for corner, codes in seen.items():
         if sorted(codes) != every:

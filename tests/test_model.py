@@ -158,6 +158,61 @@ def test_out_of_range_voltage_is_flagged_and_a_code_still_returned():
     assert not rf_trade(2.0).in_range(np.concatenate([voltages, [2, 2]]))
 
 
+# RANGE FLAG
+# each voltage's range differs from the next one's, so a bound read one input along shows
+UNEQUAL_LOW = np.array([0.1 * index for index in range(10)] + [0.0, 0.0])
+UNEQUAL_HIGH = np.array([0.5 + 0.13 * index for index in range(10)] + [4.0, 4.0])
+MIDDLE = (UNEQUAL_LOW[:10] + UNEQUAL_HIGH[:10]) / 2
+STEP = 1e-4
+
+
+def unequal_model():
+    flat = hand_model(code_network(14.0), code_network(4.0), code_network(-8.0))
+    flat.low, flat.high = UNEQUAL_LOW.copy(), UNEQUAL_HIGH.copy()
+    return flat
+
+
+def reading_at(index, bound, offset):
+    """Voltages in the middle of their ranges but one, placed offset beyond its widened bound."""
+    voltages = MIDDLE.copy()
+    if bound == "low":
+        voltages[index] = UNEQUAL_LOW[index] - model.RANGE_MARGIN_V - offset
+    else:
+        voltages[index] = UNEQUAL_HIGH[index] + model.RANGE_MARGIN_V + offset
+    return voltages
+
+
+@pytest.mark.parametrize("index", [0, 4, 9])
+@pytest.mark.parametrize("bound", ["low", "high"])
+@pytest.mark.parametrize("offset, inside", [(0.0, True), (-STEP, True), (STEP, False)])
+def test_range_flag_at_just_inside_and_just_outside_its_margin(index, bound, offset, inside):
+    flat = unequal_model()
+    voltages = reading_at(index, bound, offset)
+    chosen = pick(flat, voltages)
+    assert chosen.in_range is inside
+    assert chosen.range_margin == pytest.approx(-offset, abs=1e-12)
+    assert model.range_margin_mv(chosen) == pytest.approx(-offset * 1e3, abs=1e-9)
+    row = np.concatenate([voltages, [2, 2]])
+    assert flat.in_range(row) is inside
+    assert flat.range_margin(row) == pytest.approx(-offset, abs=1e-12)
+
+
+def test_range_margin_is_small_against_the_ranges_and_every_reading_counts():
+    # the network extrapolates steeply, so the margin is a millivolt or two, not a share of a range
+    assert 0 < model.RANGE_MARGIN_V <= 2e-3
+    flat = unequal_model()
+    rows = np.array([np.concatenate([reading_at(index, bound, STEP), [2, 2]]) for index in range(10) for bound in ("low", "high")])
+    assert not flat.in_range(rows).any()
+    np.testing.assert_allclose(flat.range_margin(rows), -STEP, atol=1e-12)
+    middle = np.concatenate([MIDDLE, [2, 2]])
+    assert flat.range_margin(middle) == pytest.approx(min((UNEQUAL_HIGH - UNEQUAL_LOW)[:10]) / 2 + model.RANGE_MARGIN_V)
+
+
+@pytest.mark.parametrize("code", [(-0.0005, 2), (2, 4.0005), (4.0005, 0)])
+def test_codes_get_no_range_margin(code):
+    assert not unequal_model().in_range(np.concatenate([MIDDLE, code]))
+
+
 def test_negative_best_margin_is_returned_as_it_is():
     chosen = pick(rf_trade(2.0, gain_at_zero=11.0), VOLTAGES)
     assert (chosen.bias_code, chosen.rf_code) == (2, 4)
@@ -318,6 +373,36 @@ def test_missing_file_is_refused(tmp_path):
         load(tmp_path / "absent.txt")
 
 
+class Fixed:
+    """Predicts the same figures for every row."""
+
+    def predict(self, rows):
+        return {"gain_db": np.full(len(rows), 14.0), "nf_db": np.full(len(rows), 2.5), "s11_db": np.full(len(rows), -10.0)}
+
+
+def test_prediction_rms_is_the_root_mean_square_error():
+    rows = np.tile(np.concatenate([VOLTAGES, [2, 2]]), (2, 1))
+    # errors 1 and -7 give 5 (4 as a mean size); 3 and 4 give sqrt(12.5)
+    found = model.prediction_rms(Fixed(), rows, {"gain_db": [13.0, 21.0], "nf_db": [2.5, 2.5], "s11_db": [-13.0, -14.0]})
+    assert found == {"gain_db": pytest.approx(5.0, rel=1e-12), "nf_db": 0.0, "s11_db": pytest.approx(math.sqrt(12.5), rel=1e-12)}
+
+
+def test_prediction_rms_refuses_targets_that_do_not_fit_the_rows():
+    rows = np.tile(np.concatenate([VOLTAGES, [2, 2]]), (2, 1))
+    with pytest.raises(ModelError):
+        model.prediction_rms(Fixed(), rows, {"gain_db": [13.0], "nf_db": [2.5, 2.5], "s11_db": [-13.0, -14.0]})
+    with pytest.raises(ModelError):
+        model.prediction_rms(Fixed(), rows, {"gain_db": [13.0, np.nan], "nf_db": [2.5, 2.5], "s11_db": [-13.0, -14.0]})
+
+
+@pytest.mark.parametrize("predicted, simulated, error", [(20.3, 20.1, 0.2), (20.0, 20.5, 0.5)])
+def test_gain_error_is_the_size_of_predicted_less_simulated(predicted, simulated, error):
+    chosen = model.Pick(2, 2, 1.0, True, 1e-3, {"gain_db": predicted, "nf_db": 3.0, "s11_db": -15.0})
+    assert model.gain_error_db(chosen, {"gain_db": simulated}) == pytest.approx(error, abs=1e-12)
+    with pytest.raises(ModelError):
+        model.gain_error_db(chosen, {"gain_db": np.nan})
+
+
 def test_model_without_rms_error_is_not_saved(tmp_path):
     x, targets = synthetic_rows(400, 19)
     with pytest.raises(ModelError):
@@ -329,7 +414,7 @@ ROOT = Path(__file__).resolve().parents[1]
 EVERY_CODE = [(bias, rf) for bias in range(5) for rf in range(5)]
 
 
-def write_trim_map(path, changes=(), corners=("tt", "ss_hot"), drop=None):
+def write_trim_map(path, changes=(), corners=model.TRIM_MAP_CORNERS, drop=None):
     # every code comfortably inside the corner limits unless changed: (corner, code, figure, value)
     lines = ["# made by the test", ",".join(model.TRIM_MAP_COLUMNS)]
     for corner in corners:
@@ -370,6 +455,22 @@ def test_trim_map_with_a_code_missing_or_garbled_is_refused(tmp_path):
         model.excluded_codes(garbled)
     with pytest.raises(model.ModelError):
         model.excluded_codes(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss_cold", "ss_hot"), ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")])
+def test_trim_map_without_every_corner_or_with_another_is_refused(tmp_path, corners):
+    with pytest.raises(model.ModelError, match="corners"):
+        model.excluded_codes(write_trim_map(tmp_path / "map.csv", corners=corners))
+
+
+@pytest.mark.parametrize("corner", model.TRIM_MAP_CORNERS)
+def test_committed_trim_map_without_one_corner_is_refused(tmp_path, corner):
+    lines = (ROOT / "doc/trim_map.csv").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(corner + ",")]
+    assert len(lines) - len(kept) == 25
+    (tmp_path / "map.csv").write_text("\n".join(kept) + "\n")
+    with pytest.raises(model.ModelError, match="corners"):
+        model.excluded_codes(tmp_path / "map.csv")
 
 
 def test_committed_trim_map_keeps_out_every_code_near_a_miss():
