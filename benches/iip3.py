@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from eisel import ngspice, raw, rf, top, twotone
+from eisel import bench, ngspice, raw, top, twotone
 
 TONES_HZ = (490e6, 510e6)
 PIN_DBM = -25.0
@@ -15,11 +15,8 @@ RECORD_S = 250e-9  # both tones and both products fall on whole cycles, five bin
 
 def main():
     corner = top.corner_from_environment()
-    emf = rf.source_emf(PIN_DBM)
-    lower, upper = TONES_HZ
     text = top.circuit(corner, "Eisel two-tone intermodulation", tester_load=False)
-    text = top.replaced(text, top.SOURCE_LINE,
-                        f"{top.SOURCE} src 0 dc 0 sin(0 {emf:.6g} {lower:g})\nvs2 src2 src sin(0 {emf:.6g} {upper:g})")
+    text = top.replaced(text, top.SOURCE_LINE, twotone.tone_sources(top.SOURCE, "src", PIN_DBM, TONES_HZ))
     text = top.replaced(text, f"{top.SOURCE_RESISTOR} src src_r 50", f"{top.SOURCE_RESISTOR} src2 src_r 50")
 
     stop = SETTLE_S + RECORD_S
@@ -30,11 +27,9 @@ def main():
     ngspice.run(deck, corner.folder)
 
     plot = raw.read_raw(corner.folder / "twotone.raw").plots[-1]
-    fundamental, intermod = twotone.intermodulation(np.real(plot.scale), np.real(plot["v(outp)"]),
-                                                    np.real(plot["v(outn)"]), TONES_HZ, SETTLE_S)
-    print(f"fundamental_mv = {fundamental.mean() * 1e3:.4f}")
-    print(f"im3_uv = {intermod.mean() * 1e6:.4f}")
-    print(f"iip3_dbm = {twotone.iip3_dbm(PIN_DBM, fundamental, intermod):.3f}")
+    figures = twotone.two_tone_figures(np.real(plot.scale), np.real(plot["v(outp)"]), np.real(plot["v(outn)"]),
+                                       TONES_HZ, SETTLE_S, PIN_DBM)
+    print("\n".join(bench.figure_lines(figures)))
 
 
 if __name__ == "__main__":

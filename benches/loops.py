@@ -3,9 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import numpy as np
-
-from eisel import loops, ngspice, raw, top
+from eisel import bench, loops, ngspice, raw, top
 
 CODES = (0, 2, 4)  # every pair of bias and RF code, nine in all
 SPLIT_NET = "fb"  # branch N's output, which drives every loop below
@@ -44,34 +42,14 @@ def main():
     deck.write_text(circuit + "\n".join(control))
     ngspice.run(deck, corner.folder)
 
-    plots = raw.read_raw(corner.folder / "loops.raw").plots
-    if len(plots) != 2 * len(runs):
-        raise SystemExit(f"loops.raw holds {len(plots)} AC runs, not {2 * len(runs)}")
-    margins = {}
-    for index, (name, bias_code, rf_code) in enumerate(runs):
-        probe = probes[name]
-        voltage_run, current_run = plots[2 * index], plots[2 * index + 1]
-        gain = loops.return_ratio(voltage_run[probe.load], current_run[f"i({probe.series})"])
-        margins[name, bias_code, rf_code] = loops.margin(np.real(voltage_run.scale), gain)
+    margins = loops.run_margins(raw.read_raw(corner.folder / "loops.raw").plots, runs, probes)
+    smallest, figures = loops.margin_figures(margins)
 
     print("# each loop split at branch N's output, at every pair of bias and RF codes 0, 2 and 4")
     print(f"# a loop that never reaches 0 dB prints its gain margin; it counts as 180 degrees with at least "
           f"{loops.SAFE_GAIN_MARGIN_DB:g} dB, otherwise as its phase margin at its peak (counted_deg)")
-    for (name, bias_code, rf_code), found in margins.items():
-        label = f"{name}_b{bias_code}_r{rf_code}"
-        if found.kind == "phase":
-            print(f"{label}_phase_margin_deg = {found.value:.2f}")
-        else:
-            print(f"{label}_gain_margin_db = {found.value:.2f}")
-            print(f"{label}_counted_deg = {found.counted_deg:.2f}")
-        print(f"{label}_frequency_mhz = {found.frequency / 1e6:.4g}")
-
-    (name, bias_code, rf_code), found = loops.smallest_margin(margins)
-    print(f"# smallest: the {name} loop at bias code {bias_code} and RF code {rf_code}")
-    print(f"phase_margin_min_deg = {found.counted_deg:.2f}")
-    print(f"phase_margin_min_bias_code = {bias_code}")
-    print(f"phase_margin_min_rf_code = {rf_code}")
-    print(f"phase_margin_min_frequency_mhz = {found.frequency / 1e6:.4g}")
+    print(f"# smallest: the {smallest} loop")
+    print("\n".join(bench.figure_lines(figures)))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import trim
-from eisel import dies, ngspice, session, top
+from eisel import bench, dies, ngspice, session, top
 from eisel.fit import loo_linear_fom
 
 DIE_SEEDS = range(5001, 5031)
@@ -66,53 +66,25 @@ def kit_corner_header(header_text, files):
     return text
 
 
-def spread_pct(values):
-    return 100 * (values.max() - values.min()) / values.mean()
-
-
 # MACHINERY CHECKS
 def check_machinery(corner, kit, base):
-    figures = {}
-
-    # identical devices on one die differ only by mismatch
+    # identical devices on one die, without and with mismatch
     die = dies.draw_die(CHECK_SEEDS[0])
     header = dies.die_header(base, die, kit)
     global_only = device_currents(without_mismatch(header), corner.folder / "check_global")
     with_mismatch = device_currents(header, corner.folder / "check_mismatch")
-    for kind, name in zip("npr", ("nfet", "pfet", "res")):
-        figures[f"identical_{name}_spread_global_pct"] = spread_pct(global_only[kind])
-        figures[f"identical_{name}_spread_mismatch_pct"] = spread_pct(with_mismatch[kind])
 
-    # a die drawn at three sigma is the kit's corner
-    worst, references = 0.0, {}
+    # a die drawn at three sigma against the kit's corner
+    references, extremes = {}, {}
     for name, files in CORNER_FILES.items():
-        reference = references[name] = device_currents(kit_corner_header(base, files), corner.folder / f"kit_{name}")
+        references[name] = device_currents(kit_corner_header(base, files), corner.folder / f"kit_{name}")
         extreme = dies.Die(CHECK_SEEDS[0], *files[3])
-        drawn = device_currents(without_mismatch(dies.die_header(base, extreme, kit)),
-                                corner.folder / f"die_{name}")
-        for kind in "npr":
-            error = 100 * abs(drawn[kind][0] / reference[kind][0] - 1)
-            figures[f"corner_{name}_{kind}_error_pct"] = error
-            worst = max(worst, error)
-    figures["corner_error_max_pct"] = worst
+        extremes[name] = device_currents(without_mismatch(dies.die_header(base, extreme, kit)), corner.folder / f"die_{name}")
 
-    # die means stay inside the kit's corners
-    limits = {kind: sorted(references[name][kind][0] for name in ("ss", "ff")) for kind in "np"}
-    outside, means = 0, {kind: [] for kind in "npr"}
-    for seed in CHECK_SEEDS:
-        die = dies.draw_die(seed)
-        currents = device_currents(without_mismatch(dies.die_header(base, die, kit)), corner.folder / f"check_{seed}")
-        for kind in "npr":
-            means[kind].append(currents[kind][0])
-        outside += sum(not limits[kind][0] <= currents[kind][0] <= limits[kind][1] for kind in "np")
-    figures["check_dies"] = len(CHECK_SEEDS)
-    figures["check_dies_outside_corners"] = outside
-    for kind, name in zip("npr", ("nfet", "pfet", "res")):
-        figures[f"die_{name}_sigma_pct"] = 100 * np.std(means[kind]) / np.mean(means[kind])
-
-    # two seeds give two dies
-    figures["two_seeds_nfet_difference_pct"] = 100 * abs(means["n"][1] / means["n"][0] - 1)
-    return figures
+    # die means over the check seeds
+    checks = [device_currents(without_mismatch(dies.die_header(base, dies.draw_die(seed), kit)), corner.folder / f"check_{seed}")
+              for seed in CHECK_SEEDS]
+    return dies.machinery_figures(global_only, with_mismatch, extremes, references, checks)
 
 
 # DIES AT THE TEST CONDITION
@@ -133,8 +105,7 @@ def main():
     kit = dies.KitCorners()
     base = corner.header.read_text()
 
-    for name, value in check_machinery(corner, kit, base).items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(bench.figure_lines(check_machinery(corner, kit, base), 6)))
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda seed: simulate_die(corner, kit, base, seed), DIE_SEEDS))
@@ -145,13 +116,12 @@ def main():
               f"gain {figures['gain_db']:.3f} dB, nf {figures['nf_db']:.3f} dB, s11 {figures['s11_db']:.2f} dB, "
               f"sensor {' '.join(f'{volts:.4f}' for volts in voltages)} V")
     readings = np.array([voltages for _, voltages, _ in results])
+    figures = {}
     for name in ("gain_db", "nf_db", "s11_db"):
-        values = np.array([figures[name] for _, _, figures in results])
-        print(f"{name}_mean = {values.mean():.4f}")
-        print(f"{name}_sigma = {values.std(ddof=1):.4f}")
-    gain = np.array([figures["gain_db"] for _, _, figures in results])
-    print(f"fom_gain_linear_loo = {loo_linear_fom(readings, gain):.4f}")
-    print(f"dies = {len(results)}")
+        figures |= dies.population_figures([found[name] for _, _, found in results], name)
+    figures["fom_gain_linear_loo"] = loo_linear_fom(readings, [found["gain_db"] for _, _, found in results])
+    figures["dies"] = len(results)
+    print("\n".join(bench.figure_lines(figures)))
 
 
 if __name__ == "__main__":

@@ -3,9 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import numpy as np
-
-from eisel import ngspice, raw, stability, top
+from eisel import bench, ngspice, raw, stability, top
 
 CODES = range(5)
 PORTS = ("rfin", "outp", "outn")
@@ -34,36 +32,15 @@ def main():
                     + "\n".join(ports + control))
     ngspice.run(deck, corner.folder)
 
-    plots = raw.read_raw(corner.folder / "twoport.raw").plots
-    expected = len(PORTS) * len(CODES) ** 2
-    if len(plots) != expected:
-        raise SystemExit(f"twoport.raw holds {len(plots)} AC runs, not {expected}")
-
-    results = {(output, span): {} for output in stability.OUTPUTS for span in ("band", "below")}
-    for index in range(0, expected, len(PORTS)):
-        runs = plots[index:index + len(PORTS)]
-        frequency = np.real(runs[0].scale)
-        z3 = stability.z_from_injections([[run[f"v({name})"] for name in PORTS] for run in runs])
-        code = divmod(index // len(PORTS), len(CODES))
-        for output in stability.OUTPUTS:
-            mu = stability.mu_factor(stability.s_from_z(*stability.twoport(z3, output)))
-            results[output, "band"][code] = stability.mu_min(frequency, mu, *BAND_HZ)
-            results[output, "below"][code] = stability.mu_min(frequency, mu, *BELOW_BAND_HZ)
+    results = stability.code_results(raw.read_raw(corner.folder / "twoport.raw").plots, PORTS, CODES,
+                                     {"band": BAND_HZ, "below": BELOW_BAND_HZ})
 
     print("# differential output against RFIN, each output on its mixer load; the row reads mu_min")
     for span, name in (("band", "mu_min"), ("below", "mu_min_below_band")):
-        (bias_code, rf_code), (mu, frequency) = stability.least_stable(results["differential", span])
-        print(f"{name} = {mu:.4f}")
-        print(f"{name}_bias_code = {bias_code}")
-        print(f"{name}_rf_code = {rf_code}")
-        print(f"{name}_frequency_mhz = {frequency / 1e6:.4f}")
+        print("\n".join(bench.figure_lines(stability.least_stable_figures(results["differential", span], name))))
     print("# one output alone, or both in common mode, against RFIN, over the same band")
     for output in ("outp", "outn", "common"):
-        (bias_code, rf_code), (mu, frequency) = stability.least_stable(results[output, "band"])
-        print(f"mu_min_{output} = {mu:.4f}")
-        print(f"mu_min_{output}_bias_code = {bias_code}")
-        print(f"mu_min_{output}_rf_code = {rf_code}")
-        print(f"mu_min_{output}_frequency_mhz = {frequency / 1e6:.4f}")
+        print("\n".join(bench.figure_lines(stability.least_stable_figures(results[output, "band"], f"mu_min_{output}"))))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -6,17 +5,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from eisel import ngspice, raw, top, transient
+from eisel import bench, ngspice, raw, top, transient
 
 RAMP_S = 1e-6
 STOP_S = 10e-6
 BAND = 0.02
 CORE_NETS = ("fb", "xcore.n1")  # branch N's output and MN1's drain
 SENSOR_NETS = ("v(xtop.outn_s)", "v(xtop.n1_s)")
-
-
-def label(name):
-    return re.sub(r"\W+", "_", name).strip("_")
 
 
 def watched(corner):
@@ -27,12 +22,12 @@ def watched(corner):
 def final_values(corner, names):
     """The operating point with the supply up, which every watched quantity must reach."""
     control = [".control", top.alter_pins(top.NOMINAL, top.NOMINAL, True, 2, corner.vdd), "op"]
-    control += [f"let final_{label(name)} = {name}" for name in names]
-    control += [f"print final_{label(name)}" for name in names]
+    control += [f"let final_{transient.label(name)} = {name}" for name in names]
+    control += [f"print final_{transient.label(name)}" for name in names]
     deck = corner.folder / "final.spice"
     deck.write_text(top.circuit(corner, "Eisel operating point") + "\n".join(control + [".endc", ".end", ""]))
     log = ngspice.run(deck, corner.folder)
-    return {name: ngspice.printed(log, f"final_{label(name)}") for name in names}
+    return {name: ngspice.printed(log, f"final_{transient.label(name)}") for name in names}
 
 
 def main():
@@ -53,13 +48,9 @@ def main():
     ngspice.run(deck, corner.folder)
 
     plot = raw.read_raw(corner.folder / "startup.raw").plots[-1]
-    time = np.real(plot.scale)
-    settled = {name: transient.settle_time(time, np.real(plot[name]), finals[name], BAND) for name in names}
-    for name, when in settled.items():
-        print(f"settle_{label(name)}_us = {(when - RAMP_S) * 1e6:.4f}")
-    _, latest = transient.slowest(settled)
-    print(f"settle_us = {(latest - RAMP_S) * 1e6:.4f}")
-    print(f"idle_current_ma = {-finals['i(vsup)'] * 1e3:.4f}")
+    records = {name: np.real(plot[name]) for name in names}
+    figures = transient.startup_figures(np.real(plot.scale), records, finals, BAND, RAMP_S, "i(vsup)")
+    print("\n".join(bench.figure_lines(figures)))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -52,8 +51,8 @@ def measure_rf(corner, bias_code, rf_code):
 
     spectrum = raw.read_raw(corner.folder / "noise.raw").plots[-1]
     figures = bench.trim_figures(corner, raw.read_raw(corner.folder / "ac.raw").plots[-1], spectrum)
-    figures["power_mw"] = 1e3 * bench.supply_power_w(ngspice.measured(log, "supply_current", settle, stop), corner.vdd,
-                                                     ngspice.measured(log, "iref_volts", settle, stop))
+    figures["power_mw"] = bench.supply_power_mw(ngspice.measured(log, "supply_current", settle, stop), corner.vdd,
+                                                ngspice.measured(log, "iref_volts", settle, stop))
     return figures, bench.noise_parts(spectrum)
 
 
@@ -71,26 +70,20 @@ def main():
     figures, parts = measure_rf(corner, chosen.bias_code, chosen.rf_code)
 
     print(f"# sensor read at {session.TEST_TEMP} C and {session.TEST_VDD} V, {corner.process} process")
-    for node, volts in zip(top.SENSE_NODES, voltages):
-        print(f"sense_{node} = {volts:.6f}")
+    print("\n".join(bench.figure_lines({f"sense_{node}": volts for node, volts in zip(top.SENSE_NODES, voltages)}, 6)))
     print(f"# code picked by the committed network, smallest margin {chosen.margin:.2f} RMS errors"
           + ("" if chosen.margin >= 0 else ", below a limit"))
-    print(f"readings_in_range = {int(chosen.in_range)}")
-    print(f"bias_code = {chosen.bias_code}")
-    print(f"rf_code = {chosen.rf_code}")
-    print(f"pick_margin = {chosen.margin:.4f}")
+    print(f"# range_margin_mv: the smallest distance of any reading inside its training range widened by "
+          f"{model.RANGE_MARGIN_V * 1e3:g} mV, negative when out")
+    picked = {"readings_in_range": chosen.in_range, "range_margin_mv": model.range_margin_mv(chosen),
+              "bias_code": chosen.bias_code, "rf_code": chosen.rf_code, "pick_margin": chosen.margin}
     for name in session.FIGURES:
-        print(f"test_{name}_predicted = {chosen.predicted[name]:.4f}")
-        print(f"test_{name} = {simulated[name]:.4f}")
-    print(f"model_gain_error_db = {abs(chosen.predicted['gain_db'] - simulated['gain_db']):.4f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        picked[f"test_{name}_predicted"] = chosen.predicted[name]
+        picked[f"test_{name}"] = simulated[name]
+    picked["model_gain_error_db"] = model.gain_error_db(chosen, simulated)
+    print("\n".join(bench.figure_lines(picked | figures)))
     print("# each device's part of the noise factor at 1 GHz, in units of the source's own noise")
-    ranked = list(parts.items())
-    for device, part in ranked[:PARTS_SHOWN]:
-        label = re.sub(r"\W", "_", device)
-        print(f"noise_part_{label} = {part:.4f}")
-    print(f"noise_part_rest = {sum(part for _, part in ranked[PARTS_SHOWN:]):.4f}")
+    print("\n".join(bench.figure_lines(bench.noise_part_figures(parts, PARTS_SHOWN))))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eisel import ngspice, session, top
+from eisel import bench, ngspice, session, top
 
 
 def main():
@@ -18,9 +18,9 @@ def main():
     deck.write_text(top.circuit(corner, "Eisel trim map") + "\n".join(control))
     ngspice.run(deck, corner.folder)
 
-    for (bias_code, rf_code), figures in session.code_figures(corner, pairs).items():
-        for name in session.FIGURES:
-            print(f"{name}_b{bias_code}_r{rf_code} = {figures[name]:.4f}")
+    found = {f"{name}_b{bias_code}_r{rf_code}": figures[name]
+             for (bias_code, rf_code), figures in session.code_figures(corner, pairs).items() for name in session.FIGURES}
+    print("\n".join(bench.figure_lines(found)))
 
 
 if __name__ == "__main__":

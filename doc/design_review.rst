@@ -212,3 +212,68 @@ Review of the plan for corners, layout and the model
      - medium
      - The calibration bench scores the retrained and the committed network on the same freshly simulated held-out dies and prints the worse of the two for each locked figure.
      - calibration bench: fom_gain, pick_pass_pct and gain_error_db, each with its _retrained and _committed figures
+
+Rerun of the one-line changes to the measurement code
+-----------------------------------------------------
+
+After the review of the calibrated IP, the measurement code got its holes closed. The die session has its own tests on two small decks in tests/cases (a resistive stand-in whose gain, NF and S11 follow the code pins, with codes 3 and 1 against 1 and 3, and a stand-in mux whose reading tells the channel, supply and temperature apart). Every formula of the benches now lives in the eisel package with a known-answer test, and each bench only builds its deck and prints. The benches themselves are tested by running them against a stand-in for ngspice that reads their decks and writes raw files with known answers (tests/test_benches.py), except the spread bench. Every axis and vector that is not finite is refused, in the raw reader, point_at, mu_min, the loop margin, the settling and ring-down functions and the two-tone record. The range flag lets a reading lie up to 1 mV beyond its training range (RANGE_MARGIN_V), and the trim bench prints range_margin_mv beside readings_in_range.
+
+We applied 73 one-line changes, one at a time, to a scratch copy of the worktree (eisel, benches, tests, the committed network and trim map), each followed by ``python3 -m pytest -q -x tests``. They cover the 37 kinds of survivor that the review named, at their new place where the formula moved into the package, and one change at the call site of each bench. A change counts as caught when pytest fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - caught
+     - equivalent
+     - survived
+   * - eisel/session.py
+     - 12
+     - 0
+     - 0
+   * - eisel/model.py
+     - 13
+     - 0
+     - 0
+   * - eisel/bench.py
+     - 8
+     - 0
+     - 0
+   * - eisel/transient.py
+     - 8
+     - 0
+     - 0
+   * - eisel/stability.py
+     - 6
+     - 0
+     - 0
+   * - eisel/loops.py
+     - 6
+     - 0
+     - 0
+   * - eisel/dies.py
+     - 4
+     - 0
+     - 0
+   * - eisel/twotone.py
+     - 3
+     - 1
+     - 0
+   * - eisel/rf.py
+     - 3
+     - 0
+     - 0
+   * - eisel/raw.py
+     - 1
+     - 0
+     - 0
+   * - benches (iip3, trim, startup, stability, kick, loops, trim_map)
+     - 7
+     - 0
+     - 0
+   * - benches/spread.py
+     - 0
+     - 0
+     - 1
+
+The equivalent change drops the finite check of the two-tone record, which scipy's cubic spline makes anyway (it refuses a time or value that is not finite). The survivor takes the spread bench's mean and sigma of NF and S11 from the gain. The spread bench has no row and no stand-in test, so it stays listed. The whole pytest run holds 436 cases and took 8.4 s.

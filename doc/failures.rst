@@ -221,3 +221,13 @@ The model_gain_error_mismatch row (at most 0.5 dB between predicted and simulate
 
 1. The first sensor read VR_S at the top of RBIAS, fed by MPG, a single 5 um finger at L 0.15 um that copies VBP at half the current with no cascode. A linear fit of each die's draws from the ten readings on the 500 training dies left 2.3% of the NMOS draw's variance and 1.2% of the PMOS draw's, but 35% of the resistor draw's, and the gain at one code follows the resistor draw (correlation 0.94 over the held-out dies). The network's held-out gain RMS error was 0.196 dB, and a linear fit at one code from the ten readings did no better (0.18 dB), so the readings, not the fit, set the error.
 2. One RT unit (RI) now sits in the mirror's sensor leg below VBP_S, and VR_S is its bottom, so VBP_S - VR_S is the copy of IREF through the mirror's L 4 um leg times one RT unit. The resistor draw's variance left by a linear fit fell to 1.6%, the held-out gain RMS error to 0.122 dB, the largest held-out gain error to 0.316 dB, and the worst mismatch sample at tt to 0.136 dB. The drawn core passed DRC and LVS with RI at the first try (``signoff run signoff/eisel_core.toml --only drc,lvs``), and the sensor tracking row holds, with rbias_top, now off the mux, probed beside the core's vr.
+
+A frequency that is not a number read as a sweep point
+------------------------------------------------------
+
+A raw file in ASCII form with nan or inf among its values was read without error, and the measurement code took it as a number. ``point_at([1e8, nan, 1e9], 1e9)`` returned the NaN point, because numpy's argmin returns the first NaN and a NaN distance never fails the check against the 0.1% slack, so a sweep with a NaN frequency could hand on the gain of another point as the gain at 1 GHz. The smallest mu, the loop margin and the settling time took a NaN axis the same way. The raw reader now refuses any value that is not finite, in ASCII and binary plots, and so does every function that takes a frequency or time axis (point_at, in_band, mu_min, the loop margin, settle_time, ring_down and the two-tone amplitudes), as well as the printing of every bench figure.
+
+Readings on the edge of the training range
+------------------------------------------
+
+The range flag compared each reading with its training range and no more. The corner dies were training dies themselves, so the readings at the four corners lay 0.02 to 0.34 uV inside the range, and any change to the circuit could fail the readings_in_range row without any loss of accuracy. A reading may now lie up to 1 mV outside its range (RANGE_MARGIN_V in the model), and the trim bench prints the distance to that widened range as range_margin_mv. The margin is small because the network extrapolates steeply: 10 mV beyond the range moves the predicted gain by 3 to 3.5 dB, against about 0.7 dB inside it.

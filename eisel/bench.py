@@ -1,3 +1,6 @@
+import math
+import re
+
 import numpy as np
 
 from eisel import noise, rf, top
@@ -7,8 +10,17 @@ BAND_HZ = (1e8, 1e9)
 SLACK = 1e-3  # relative, for a sweep point to count as a named frequency
 
 
-def point_at(frequency, target):
+def finite_axis(frequency):
     frequency = np.asarray(frequency, float)
+    if frequency.ndim != 1 or frequency.size == 0 or not np.all(np.isfinite(frequency)):
+        raise ValueError("the frequency axis must be a non-empty row of finite values")
+    return frequency
+
+
+def point_at(frequency, target):
+    frequency = finite_axis(frequency)
+    if not (math.isfinite(target) and target > 0):
+        raise ValueError(f"{target} is not a frequency")
     index = int(np.argmin(np.abs(frequency - target)))
     if abs(frequency[index] / target - 1) > SLACK:
         raise ValueError(f"the sweep has no point at {target:g} Hz")
@@ -16,20 +28,23 @@ def point_at(frequency, target):
 
 
 def in_band(frequency, low, high):
-    frequency = np.asarray(frequency, float)
+    frequency = finite_axis(frequency)
     inside = (frequency >= low * (1 - SLACK)) & (frequency <= high * (1 + SLACK))
     if not inside.any() or frequency.min() > low * (1 + SLACK) or frequency.max() < high * (1 - SLACK):
         raise ValueError(f"the sweep from {frequency.min():g} to {frequency.max():g} Hz does not cover {low:g} to {high:g} Hz")
     return inside
 
 
-def supply_power_w(supply_current, vdd, iref_volts):
-    """Power from the supply and the reference current source.
+def supply_power_mw(supply_current, vdd, iref_volts):
+    """Power in mW from the supply and the reference current source.
 
     ngspice gives a source's current flowing into its + node, so a supply that delivers
     power shows a negative current.
     """
-    return -supply_current * vdd + iref_volts * top.IREF_AMPS
+    power = 1e3 * (-supply_current * vdd + iref_volts * top.IREF_AMPS)
+    if not math.isfinite(power):
+        raise ValueError("the supply current, supply or reference voltage is not finite")
+    return power
 
 
 def trim_figures(corner, ac, spectrum):
@@ -60,3 +75,25 @@ def noise_parts(spectrum):
     shares = noise.contributions(spectrum, point_at(np.real(spectrum.scale), REPORT_HZ))
     source = shares[top.SOURCE_RESISTOR]
     return {device: share / source for device, share in sorted(shares.items(), key=lambda item: -item[1])}
+
+
+def noise_part_figures(parts, shown):
+    """The largest parts by device as figures, and the rest summed into noise_part_rest."""
+    ranked = sorted(parts.items(), key=lambda item: -item[1])
+    figures = {"noise_part_" + re.sub(r"\W", "_", device): part for device, part in ranked[:shown]}
+    figures["noise_part_rest"] = sum(part for _, part in ranked[shown:])
+    return figures
+
+
+# PRINTED FIGURES
+def figure_lines(figures, decimals=4):
+    """'name = value' lines; whole numbers print as such, and a value that is not finite stops the bench."""
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, (bool, np.bool_, int, np.integer)):
+            lines.append(f"{name} = {int(value)}")
+            continue
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+        lines.append(f"{name} = {value:.{decimals}f}")
+    return lines

@@ -125,3 +125,65 @@ def die_header(header_text, die, kit):
         lines += [f".param {name} = {value:.10g}" for name, value in sorted(members.items())]
         text = text.replace(found[0], "\n".join(lines))
     return text
+
+
+# MACHINERY CHECKS
+KINDS = {"n": "nfet", "p": "pfet", "r": "res"}
+
+
+def spread_pct(values):
+    """Range of values over their mean, in percent."""
+    values = finite_currents(values)
+    return float(100 * (values.max() - values.min()) / values.mean())
+
+
+def error_pct(value, reference):
+    return float(100 * abs(value / reference - 1))
+
+
+def finite_currents(values):
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise DieError("currents must be positive and finite")
+    return values
+
+
+def machinery_figures(global_only, with_mismatch, extremes, references, checks):
+    """The die machinery's own checks from device currents, each {kind: currents} over KINDS.
+
+    global_only and with_mismatch hold identical copies on one die, without and with
+    mismatch. extremes and references map a kit corner to a die drawn at three sigma towards
+    it and to the kit's own corner file, and checks lists dies drawn without mismatch in
+    seed order. Each device's first copy stands for its die.
+    """
+    figures = {}
+    for kind, name in KINDS.items():
+        figures[f"identical_{name}_spread_global_pct"] = spread_pct(global_only[kind])
+        figures[f"identical_{name}_spread_mismatch_pct"] = spread_pct(with_mismatch[kind])
+
+    worst = 0.0
+    for corner, reference in references.items():
+        for kind in KINDS:
+            error = error_pct(finite_currents(extremes[corner][kind])[0], finite_currents(reference[kind])[0])
+            figures[f"corner_{corner}_{kind}_error_pct"] = error
+            worst = max(worst, error)
+    figures["corner_error_max_pct"] = worst
+
+    # the slow and fast corners bound each transistor's current
+    limits = {kind: sorted(references[corner][kind][0] for corner in ("ss", "ff")) for kind in "np"}
+    means = {kind: finite_currents([die[kind][0] for die in checks]) for kind in KINDS}
+    outside = sum(not limits[kind][0] <= current <= limits[kind][1] for kind in "np" for current in means[kind])
+    figures["check_dies"] = len(checks)
+    figures["check_dies_outside_corners"] = int(outside)
+    for kind, name in KINDS.items():
+        figures[f"die_{name}_sigma_pct"] = float(100 * np.std(means[kind]) / np.mean(means[kind]))
+    figures["two_seeds_nfet_difference_pct"] = error_pct(means["n"][1], means["n"][0])
+    return figures
+
+
+def population_figures(values, name):
+    """Mean and sample standard deviation of one figure over dies."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise DieError(f"{name} needs two or more finite values")
+    return {f"{name}_mean": float(values.mean()), f"{name}_sigma": float(values.std(ddof=1))}

@@ -93,8 +93,9 @@ def margin(frequency, loop_gain):
     peak.
     """
     frequency, loop_gain = np.asarray(frequency, float), np.asarray(loop_gain, complex)
-    if frequency.shape != loop_gain.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
-        raise ValueError("a loop gain needs matching arrays over rising frequencies")
+    if frequency.shape != loop_gain.shape or frequency.size < 2 or not np.all(np.isfinite(frequency)) \
+            or np.any(np.diff(frequency) <= 0):
+        raise ValueError("a loop gain needs matching arrays over rising, finite frequencies")
     if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
         raise ValueError("the loop gain holds NaN, infinity or zero")
     if abs(loop_gain[-1]) >= 1:
@@ -125,3 +126,39 @@ def smallest_margin(margins):
             raise ValueError(f"the loop margin at {key} is not a number")
     key = min(margins, key=lambda name: margins[name].counted_deg)
     return key, margins[key]
+
+
+# BENCH RUNS
+def run_margins(plots, runs, probes):
+    """{run: Margin} from a voltage run then a current run for each of runs, in order.
+
+    Each of runs is a tuple whose first item names its probe.
+    """
+    if len(plots) != 2 * len(runs):
+        raise ValueError(f"{len(plots)} AC runs, not {2 * len(runs)}")
+    margins = {}
+    for index, run in enumerate(runs):
+        probe = probes[run[0]]
+        voltage_run, current_run = plots[2 * index], plots[2 * index + 1]
+        if not np.array_equal(np.real(voltage_run.scale), np.real(current_run.scale)):
+            raise ValueError(f"the two runs of {run} do not share a frequency axis")
+        gain = return_ratio(voltage_run[probe.load], current_run[f"i({probe.series})"])
+        margins[run] = margin(np.real(voltage_run.scale), gain)
+    return margins
+
+
+def margin_figures(margins):
+    """Each loop's margin and frequency in MHz as named figures, by loop and codes, then the smallest."""
+    figures = {}
+    for (name, bias_code, rf_code), found in margins.items():
+        label = f"{name}_b{bias_code}_r{rf_code}"
+        if found.kind == "phase":
+            figures[f"{label}_phase_margin_deg"] = found.value
+        else:
+            figures[f"{label}_gain_margin_db"] = found.value
+            figures[f"{label}_counted_deg"] = found.counted_deg
+        figures[f"{label}_frequency_mhz"] = found.frequency / 1e6
+    (name, bias_code, rf_code), found = smallest_margin(margins)
+    figures.update({"phase_margin_min_deg": found.counted_deg, "phase_margin_min_bias_code": int(bias_code),
+                    "phase_margin_min_rf_code": int(rf_code), "phase_margin_min_frequency_mhz": found.frequency / 1e6})
+    return name, figures

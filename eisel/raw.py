@@ -127,6 +127,9 @@ def read_plot(data, offset):
     else:
         table, offset = ascii_values(data, offset, points, variables, is_complex, name)
     vectors = {vector: table[:, column].copy() for column, vector in enumerate(names)}
+    for vector, values in vectors.items():
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"plot '{name}' holds NaN or infinity in {vector}")
     return Plot(name=name, title=header.get("title", ""), vectors=vectors), offset
 
 

@@ -58,11 +58,15 @@ def twoport(z3, output):
 def mu_min(frequency, mu, low, high):
     """(mu, frequency) at the smallest mu from low to high."""
     frequency, mu = np.asarray(frequency, float), np.asarray(mu, float)
+    if frequency.shape != mu.shape or frequency.ndim != 1:
+        raise ValueError("mu needs one value at each frequency")
+    if not np.all(np.isfinite(frequency)):
+        raise ValueError("the frequency axis holds NaN or infinity")
     inside = (frequency >= low * (1 - SLACK)) & (frequency <= high * (1 + SLACK))
     if not inside.any():
         raise ValueError(f"no sweep point from {low:g} to {high:g} Hz")
-    if np.any(np.isnan(mu[inside])):
-        raise ValueError("mu holds NaN")
+    if not np.all(np.isfinite(mu[inside])):
+        raise ValueError("mu holds NaN or infinity")
     index = np.nonzero(inside)[0][np.argmin(mu[inside])]
     return float(mu[index]), float(frequency[index])
 
@@ -72,7 +76,41 @@ def least_stable(results):
     if not results:
         raise ValueError("no results to compare")
     for key, (mu, _) in results.items():
-        if np.isnan(mu):
-            raise ValueError(f"mu is NaN at {key}")
+        if not np.isfinite(mu):
+            raise ValueError(f"mu is not finite at {key}")
     key = min(results, key=lambda name: results[name][0])
     return key, results[key]
+
+
+# BENCH RUNS
+def code_results(plots, ports, codes, spans):
+    """{(output, span): {(bias, rf): (mu, frequency)}} from one AC run per port at each code.
+
+    The runs come bias code first, then RF code, then port in the order of ports, and each
+    holds v(port) of every port. spans maps a name to its (low, high) in Hz.
+    """
+    expected = len(ports) * len(codes) ** 2
+    if len(plots) != expected:
+        raise ValueError(f"{len(plots)} AC runs, not {expected}")
+    results = {(output, span): {} for output in OUTPUTS for span in spans}
+    for index in range(0, expected, len(ports)):
+        runs = plots[index:index + len(ports)]
+        frequency = np.real(runs[0].scale)
+        for run in runs[1:]:
+            if not np.array_equal(np.real(run.scale), frequency):
+                raise ValueError("the runs of one code do not share a frequency axis")
+        z3 = z_from_injections([[run[f"v({name})"] for name in ports] for run in runs])
+        bias_code, rf_code = divmod(index // len(ports), len(codes))
+        code = (codes[bias_code], codes[rf_code])
+        for output in OUTPUTS:
+            mu = mu_factor(s_from_z(*twoport(z3, output)))
+            for span, (low, high) in spans.items():
+                results[output, span][code] = mu_min(frequency, mu, low, high)
+    return results
+
+
+def least_stable_figures(results, name):
+    """The smallest mu among codes, with its codes and frequency in MHz, as named figures."""
+    (bias_code, rf_code), (mu, frequency) = least_stable(results)
+    return {name: mu, f"{name}_bias_code": int(bias_code), f"{name}_rf_code": int(rf_code),
+            f"{name}_frequency_mhz": frequency / 1e6}

@@ -1,6 +1,8 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from eisel.rf import source_emf
+
 EQUAL_TONES_DB = 1.0
 
 
@@ -11,8 +13,9 @@ def blackman_harris(points):
 
 def tone_amplitudes(t, v, freqs, points=None):
     t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.shape != v.shape or t.size < 16 or np.any(np.diff(t) <= 0):
-        raise ValueError("a record needs matching, increasing time points")
+    if t.shape != v.shape or t.ndim != 1 or t.size < 16 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) \
+            or np.any(np.diff(t) <= 0):
+        raise ValueError("a record needs matching, increasing and finite time points and values")
     points = points or 2 * t.size
 
     # ngspice steps are not uniform, so resample onto an even grid first. A cubic
@@ -50,3 +53,22 @@ def intermodulation(time, v_plus, v_minus, tones, start):
         raise ValueError(f"the output tones differ by more than {EQUAL_TONES_DB:g} dB, so the input was not two equal tones")
     products = tone_amplitudes(time[window], output, (2 * lower - upper, 2 * upper - lower))
     return fundamental, products
+
+
+# BENCH SOURCE AND FIGURES
+def tone_sources(source, node, pin_dbm_per_tone, tones):
+    """Two sine sources in series from ground to node, each making pin_dbm_per_tone available into 50 ohm.
+
+    source is the name of the first; the second is source2, between its own node and the first's.
+    """
+    lower, upper = tones
+    emf = source_emf(pin_dbm_per_tone)
+    return (f"{source} {node} 0 dc 0 sin(0 {emf:.6g} {lower:g})\n"
+            f"{source}2 {node}2 {node} sin(0 {emf:.6g} {upper:g})")
+
+
+def two_tone_figures(time, v_plus, v_minus, tones, start, pin_dbm_per_tone):
+    """Mean tone amplitude in mV, mean product in uV and IIP3 in dBm of the differential output."""
+    fundamental, products = intermodulation(time, v_plus, v_minus, tones, start)
+    return {"fundamental_mv": float(fundamental.mean() * 1e3), "im3_uv": float(products.mean() * 1e6),
+            "iip3_dbm": float(iip3_dbm(pin_dbm_per_tone, fundamental, products))}

@@ -87,6 +87,27 @@ def test_point_and_band():
         bench.in_band([2e8, 1e9], 1e8, 1e9)
 
 
+@pytest.mark.parametrize("frequency", [[1e8, np.nan, 1e9], [np.nan, 1e8, 1e9], [1e8, 1e9, np.inf], [1e8, -np.inf, 1e9], []])
+def test_a_sweep_with_a_point_that_is_not_a_number_is_refused(frequency):
+    with pytest.raises(ValueError):
+        bench.point_at(frequency, 1e9)
+    with pytest.raises(ValueError):
+        bench.in_band(frequency, 1e8, 1e9)
+
+
+@pytest.mark.parametrize("target", [np.nan, np.inf, 0.0])
+def test_a_target_that_is_not_a_frequency_is_refused(target):
+    with pytest.raises(ValueError):
+        bench.point_at([1e8, 1e9], target)
+
+
+def test_gain_at_1_ghz_is_not_taken_from_another_point():
+    # a NaN between 100 MHz and 1 GHz must not hand the 100 MHz gain on as the 1 GHz gain
+    frequency = [1e8, np.nan, 5e8, 1e9]
+    with pytest.raises(ValueError):
+        bench.trim_figures(corner_at(27.0), ac_plot(**GOOD, frequency=frequency), noise_plot(1e-18, 1e-18))
+
+
 def test_noise_figure_is_read_at_1_ghz_of_a_sweep():
     # five times the device noise at 500 MHz must not move NF or the parts at 1 GHz
     low, swept = noise_plot(1e-18, 5e-18), noise_plot(1e-18, 1e-18)
@@ -98,13 +119,42 @@ def test_noise_figure_is_read_at_1_ghz_of_a_sweep():
 
 
 # POWER AND NOISE PARTS
-def test_supply_power_counts_the_supply_and_the_reference():
+def test_supply_power_counts_the_supply_and_the_reference_in_mw():
     # ngspice gives -4 mA through a supply that delivers 4 mA
-    assert bench.supply_power_w(-4e-3, 1.8, 0.6) == pytest.approx(7.2e-3 + 0.6 * 100e-6, rel=1e-12)
+    assert bench.supply_power_mw(-4e-3, 1.8, 0.6) == pytest.approx(7.2 + 0.06, rel=1e-12)
+    assert bench.supply_power_mw(-5.3e-3, 1.8, 0.7) == pytest.approx(9.61, rel=1e-12)
+    assert bench.supply_power_mw(-5.3e-3, 1.62, 0.7) == pytest.approx(8.656, rel=1e-12)
     assert top.IREF_AMPS == 100e-6
+
+
+@pytest.mark.parametrize("current, vdd, iref_volts", [(np.nan, 1.8, 0.6), (-4e-3, np.inf, 0.6), (-4e-3, 1.8, np.nan)])
+def test_supply_power_refuses_what_is_not_a_number(current, vdd, iref_volts):
+    with pytest.raises(ValueError):
+        bench.supply_power_mw(current, vdd, iref_volts)
 
 
 def test_noise_parts_are_in_units_of_the_source():
     parts = bench.noise_parts(noise_plot(2e-18, 6e-18))
     assert parts == pytest.approx({"xtop.xcore.xmn1": 3.0, top.SOURCE_RESISTOR: 1.0})
     assert list(parts) == ["xtop.xcore.xmn1", top.SOURCE_RESISTOR]
+
+
+def test_noise_part_figures_rank_the_largest_and_sum_the_rest():
+    parts = {"xtop.xcore.xmn1": 0.2, "rsrc": 1.0, "xtop.xcore.xmp1": 0.5, "xtop.xbank.xr3": 0.03, "rt": 0.07}
+    figures = bench.noise_part_figures(parts, 3)
+    assert list(figures) == ["noise_part_rsrc", "noise_part_xtop_xcore_xmp1", "noise_part_xtop_xcore_xmn1", "noise_part_rest"]
+    assert figures["noise_part_xtop_xcore_xmp1"] == 0.5
+    assert figures["noise_part_rest"] == pytest.approx(0.1, abs=1e-15)
+    assert bench.noise_part_figures(parts, 5)["noise_part_rest"] == 0
+
+
+# PRINTED FIGURES
+def test_figure_lines_print_whole_numbers_and_decimals():
+    lines = bench.figure_lines({"bias_code": 3, "readings_in_range": True, "gain_db": 20.30449, "nf_db": np.float64(2.9)}, 3)
+    assert lines == ["bias_code = 3", "readings_in_range = 1", "gain_db = 20.304", "nf_db = 2.900"]
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf])
+def test_figure_lines_refuse_what_is_not_a_number(value):
+    with pytest.raises(ValueError, match="gain_db"):
+        bench.figure_lines({"bias_code": 3, "gain_db": value})

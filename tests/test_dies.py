@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from eisel import dies
 from eisel.dies import Die, DieError, KitCorners, die_header, draw_die
 
 # FAKE KIT
@@ -83,3 +84,53 @@ def test_a_header_out_of_shape_fails(kit, broken):
 def test_a_kit_without_corner_parameters_fails(tmp_path):
     with pytest.raises((DieError, FileNotFoundError)):
         KitCorners(tmp_path)
+
+
+# MACHINERY CHECKS
+def currents(n, p, r):
+    return {"n": np.array(n, float), "p": np.array(p, float), "r": np.array(r, float)}
+
+
+REFERENCES = {"ss": currents([2.0e-4], [1.0e-4], [7.0e-5]), "ff": currents([4.0e-4], [2.0e-4], [8.0e-5]),
+              "sf": currents([3.5e-4], [1.2e-4], [7.0e-5]), "fs": currents([2.5e-4], [1.8e-4], [8.0e-5])}
+EXTREMES = {"ss": currents([2.02e-4], [1.0e-4], [7.0e-5]), "ff": currents([4.0e-4], [1.9e-4], [8.0e-5]),
+            "sf": currents([3.5e-4], [1.2e-4], [7.07e-5]), "fs": currents([2.5e-4], [1.8e-4], [8.0e-5])}
+# three check dies: the second nfet 10% above the first, the third pfet above the fast corner
+CHECKS = [currents([3.0e-4], [1.5e-4], [7.5e-5]), currents([3.3e-4], [1.5e-4], [7.5e-5]), currents([3.0e-4], [2.1e-4], [7.8e-5])]
+
+
+def test_machinery_figures_from_known_currents():
+    same = currents([3.0e-4] * 3, [1.5e-4] * 3, [7.5e-5] * 3)
+    spread = currents([2.9e-4, 3.0e-4, 3.1e-4], [1.5e-4, 1.4e-4, 1.6e-4], [7.5e-5, 7.5e-5, 7.8e-5])
+    figures = dies.machinery_figures(same, spread, EXTREMES, REFERENCES, CHECKS)
+    assert figures["identical_nfet_spread_global_pct"] == 0
+    assert figures["identical_nfet_spread_mismatch_pct"] == pytest.approx(100 * 0.2 / 3.0)
+    assert figures["identical_pfet_spread_mismatch_pct"] == pytest.approx(100 * 0.2 / 1.5)
+    assert figures["identical_res_spread_mismatch_pct"] == pytest.approx(100 * 0.3 / 7.6)
+    assert figures["corner_ss_n_error_pct"] == pytest.approx(1.0)
+    assert figures["corner_ff_p_error_pct"] == pytest.approx(5.0)
+    assert figures["corner_sf_r_error_pct"] == pytest.approx(1.0)
+    assert figures["corner_error_max_pct"] == pytest.approx(5.0)
+    assert figures["check_dies"] == 3
+    assert figures["check_dies_outside_corners"] == 1
+    assert figures["die_nfet_sigma_pct"] == pytest.approx(100 * np.std([3.0, 3.3, 3.0]) / np.mean([3.0, 3.3, 3.0]))
+    assert figures["die_res_sigma_pct"] == pytest.approx(100 * np.std([7.5, 7.5, 7.8]) / np.mean([7.5, 7.5, 7.8]))
+    assert figures["two_seeds_nfet_difference_pct"] == pytest.approx(10.0)
+
+
+def test_machinery_figures_refuse_a_current_that_is_not_a_number():
+    same = currents([3.0e-4] * 3, [1.5e-4] * 3, [7.5e-5] * 3)
+    broken = currents([3.0e-4, np.nan, 3.0e-4], [1.5e-4] * 3, [7.5e-5] * 3)
+    with pytest.raises(DieError):
+        dies.machinery_figures(same, broken, EXTREMES, REFERENCES, CHECKS)
+    with pytest.raises(DieError):
+        dies.machinery_figures(same, same, EXTREMES, REFERENCES, CHECKS[:1] + [currents([0.0], [1.5e-4], [7.5e-5])])
+
+
+def test_population_figures_use_the_sample_deviation():
+    assert dies.population_figures([20.0, 21.0, 22.5], "gain_db") == {
+        "gain_db_mean": pytest.approx(63.5 / 3), "gain_db_sigma": pytest.approx(np.std([20.0, 21.0, 22.5], ddof=1))}
+    with pytest.raises(DieError):
+        dies.population_figures([20.0], "gain_db")
+    with pytest.raises(DieError):
+        dies.population_figures([20.0, np.nan], "gain_db")

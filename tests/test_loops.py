@@ -5,7 +5,7 @@ from scipy.optimize import brentq
 from conftest import CASES
 from eisel import loops
 from eisel.ngspice import run
-from eisel.raw import read_raw
+from eisel.raw import Plot, read_raw
 
 FREQUENCY = np.logspace(3, 10, 281)
 
@@ -135,6 +135,19 @@ def test_loop_just_below_0_db_counts_as_its_phase_margin_at_the_peak():
     assert found.frequency == FREQUENCY[0]
 
 
+def test_band_pass_loop_below_0_db_is_read_at_its_peak_not_its_first_point():
+    # inverted band-pass: abs(T) 0.8 at about 3.2 MHz with the phase at 180 degrees, 90 degrees off at the ends
+    band_pass = lambda f: -0.8 * (1j * f / 1e5) / (1 + 1j * f / 1e5) / (1 + 1j * f / 1e8)
+    found = loops.margin(FREQUENCY, band_pass(FREQUENCY))
+    peak = int(np.argmax(abs(band_pass(FREQUENCY))))
+    assert 0 < peak < FREQUENCY.size - 1
+    assert found.kind == "gain"
+    assert found.value == pytest.approx(-20 * np.log10(abs(band_pass(FREQUENCY[peak]))), abs=1e-9)
+    assert found.value == pytest.approx(-20 * np.log10(0.8), abs=0.01)
+    assert found.frequency == pytest.approx(np.sqrt(1e5 * 1e8), rel=0.05)
+    assert found.counted_deg == pytest.approx(0.0, abs=1.0)
+
+
 @pytest.mark.parametrize("phase, margin", [(0, 180), (190, 10), (-190, 10), (350, 170), (-90, 90), (180, 0), (540, 0)])
 def test_phase_margin_wraps(phase, margin):
     assert loops.phase_margin_deg(phase) == pytest.approx(margin)
@@ -151,6 +164,15 @@ def test_margin_rejects_a_sweep_that_ends_with_gain_or_holds_garbage():
         loops.margin(FREQUENCY[::-1], 20 * poles(1e5, 1e7)(FREQUENCY))
 
 
+@pytest.mark.parametrize("at", [0, 100, -1])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_margin_rejects_a_frequency_that_is_not_a_number(at, bad):
+    frequency = FREQUENCY.copy()
+    frequency[at] = bad
+    with pytest.raises(ValueError):
+        loops.margin(frequency, 20 * poles(1e5, 1e7)(FREQUENCY))
+
+
 @pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a"), ("b", "c", "a")])
 def test_smallest_margin_in_any_order(order):
     values = {"a": loops.Margin("phase", 70.0, 1e7, 70.0), "b": loops.Margin("gain", 3.0, 2e7, 40.0),
@@ -164,3 +186,58 @@ def test_smallest_margin_rejects_nan_and_nothing():
         loops.smallest_margin({"a": loops.Margin("phase", np.nan, 1e7, np.nan), "b": loops.Margin("phase", 60, 1e7, 60)})
     with pytest.raises(ValueError):
         loops.smallest_margin({})
+
+
+# BENCH RUNS
+PROBES = {name: loops.Probe(f"v.xamp.vprobe_{name}", f"i.xamp.iprobe_{name}", f"v(xamp.probe_{name})")
+          for name in ("boost", "bank")}
+LOOPS = {("boost", 0, 4): (100.0, (1e5, 1e7, 3e7)), ("bank", 0, 4): (30.0, (1e6, 1e8)),
+         ("boost", 4, 0): (10.0, (1e6,))}
+
+
+def probe_plots(runs):
+    plots = []
+    for run in runs:
+        name, gain, corners = run[0], *LOOPS[run]
+        # a unilateral split with z_out = 0 has T = gain, so its load side follows the poles
+        t = gain * poles(*corners)(FREQUENCY)
+        v_load, i_load = probe_runs(unilateral(t, 0.0, 1e3))
+        axis = {"frequency": FREQUENCY.astype(complex)}
+        plots += [Plot("AC Analysis", vectors={**axis, PROBES[name].load.lower(): v_load}),
+                  Plot("AC Analysis", vectors={**axis, f"i({PROBES[name].series})".lower(): i_load})]
+    return plots
+
+
+@pytest.mark.parametrize("runs", [list(LOOPS), list(LOOPS)[::-1]])
+def test_run_margins_pair_each_voltage_run_with_its_current_run(runs):
+    margins = loops.run_margins(probe_plots(runs), runs, PROBES)
+    for run in runs:
+        gain, corners = LOOPS[run]
+        expected = loops.margin(FREQUENCY, gain * poles(*corners)(FREQUENCY))
+        assert (margins[run].kind, margins[run].frequency) == (expected.kind, pytest.approx(expected.frequency, rel=1e-9))
+        assert (margins[run].value, margins[run].counted_deg) == pytest.approx((expected.value, expected.counted_deg), abs=1e-9)
+    assert len({round(found.value, 3) for found in margins.values()}) == 3
+
+
+def test_run_margins_refuse_a_missing_run_or_unequal_axes():
+    runs = list(LOOPS)
+    plots = probe_plots(runs)
+    with pytest.raises(ValueError):
+        loops.run_margins(plots[:-1], runs, PROBES)
+    plots[3].vectors["frequency"] = plots[3].vectors["frequency"] * 1.01
+    with pytest.raises(ValueError):
+        loops.run_margins(plots, runs, PROBES)
+
+
+def test_margin_figures_print_each_loop_and_the_smallest():
+    margins = {("boost", 0, 4): loops.Margin("phase", 70.0, 2e7, 70.0),
+               ("bank", 2, 2): loops.Margin("gain", 3.0, 2.5e6, 40.0),
+               ("selfbias", 4, 0): loops.Margin("gain", 20.0, 1e3, 180.0)}
+    smallest, figures = loops.margin_figures(margins)
+    assert smallest == "bank"
+    assert figures == {"boost_b0_r4_phase_margin_deg": 70.0, "boost_b0_r4_frequency_mhz": 20.0,
+                       "bank_b2_r2_gain_margin_db": 3.0, "bank_b2_r2_counted_deg": 40.0, "bank_b2_r2_frequency_mhz": 2.5,
+                       "selfbias_b4_r0_gain_margin_db": 20.0, "selfbias_b4_r0_counted_deg": 180.0,
+                       "selfbias_b4_r0_frequency_mhz": 1e-3,
+                       "phase_margin_min_deg": 40.0, "phase_margin_min_bias_code": 2, "phase_margin_min_rf_code": 2,
+                       "phase_margin_min_frequency_mhz": 2.5}

@@ -1,3 +1,5 @@
+import struct
+
 import numpy as np
 import pytest
 
@@ -139,3 +141,29 @@ def test_ascii_cut_short(tmp_path, divider_run):
     data = (folder / "divider.txt").read_bytes()
     with pytest.raises(RawFileError):
         read_raw(broken(tmp_path, data[: len(data) // 2]))
+
+
+# VALUES THAT ARE NOT NUMBERS
+@pytest.mark.parametrize("old, new", [
+    (b"7.500000000000000e-01", b"nan"),                                      # a real value
+    (b"7.499833454124152e-01,", b"inf,"),                                    # a complex value
+    (b"3.162277660168379e+03,0.000000000000000e+00", b"nan,0.000000000000000e+00"),  # the frequency axis
+    (b" 1\t1.000000000000000e-10", b" 1\t-inf"),                             # the time axis
+])
+def test_non_finite_ascii_value_is_refused(tmp_path, divider_run, old, new):
+    folder, _ = divider_run
+    data = (folder / "divider.txt").read_bytes()
+    assert data.count(old) == 1
+    with pytest.raises(RawFileError, match="NaN or infinity"):
+        read_raw(broken(tmp_path, data.replace(old, new)))
+
+
+@pytest.mark.parametrize("value", [1000.0, 0.75])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_non_finite_binary_value_is_refused(tmp_path, divider_run, value, bad):
+    # 1 kHz is the first point of the AC axis, and 0.75 is v(out) at the operating point
+    folder, _ = divider_run
+    data = (folder / "divider.raw").read_bytes()
+    assert struct.pack("<d", value) in data
+    with pytest.raises(RawFileError, match="NaN or infinity"):
+        read_raw(broken(tmp_path, data.replace(struct.pack("<d", value), struct.pack("<d", bad), 1)))

@@ -3,7 +3,8 @@ import pytest
 
 from conftest import CASES
 from eisel.ngspice import run
-from eisel.raw import read_raw
+from eisel import stability
+from eisel.raw import Plot, read_raw
 from eisel.stability import least_stable, mu_factor, mu_min, s_from_z, twoport, z_from_injections
 
 # a three-port with no reciprocity, so a transpose or a swapped port shows
@@ -134,7 +135,20 @@ def test_mu_min_rejects_nan_and_an_empty_range():
     with pytest.raises(ValueError):
         mu_min(FREQUENCY, [1.2, 1.3, np.nan, 1.4, 1.1, 1.6], 1e7, 2e10)
     with pytest.raises(ValueError):
+        mu_min(FREQUENCY, [1.2, 1.3, np.inf, 1.4, 1.1, 1.6], 1e7, 2e10)
+    with pytest.raises(ValueError):
         mu_min(FREQUENCY, [1.2] * 6, 2e3, 5e4)
+    with pytest.raises(ValueError):
+        mu_min(FREQUENCY, [1.2] * 5, 1e7, 2e10)
+
+
+@pytest.mark.parametrize("at", [0, 2, 4])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_mu_min_rejects_a_frequency_that_is_not_a_number(at, bad):
+    frequency = FREQUENCY.copy()
+    frequency[at] = bad
+    with pytest.raises(ValueError):
+        mu_min(frequency, [1.6, 1.3, 0.5, 1.4, 1.2, 1.5], 1e7, 2e10)
 
 
 @pytest.mark.parametrize("order", [((0, 0), (2, 4), (4, 1)), ((4, 1), (2, 4), (0, 0)), ((2, 4), (4, 1), (0, 0))])
@@ -148,3 +162,58 @@ def test_least_stable_rejects_a_nan_at_any_code():
         least_stable({(0, 0): (1.3, 1e8), (1, 0): (np.nan, 1e8), (2, 0): (1.2, 1e8)})
     with pytest.raises(ValueError):
         least_stable({})
+
+
+# BENCH RUNS
+PORTS = ("rfin", "outp", "outn")
+RUN_FREQUENCY = np.array([1e4, 1e6, 1e8, 1e10])
+
+
+def code_z(bias, rf):
+    # a passive three-port that differs between codes (1, 0) and (0, 1) and over frequency
+    base = np.array([[60.0, 5.0, -4.0], [8.0, 45.0, 9.0], [-3.0, 7.0, 50.0]])
+    return np.array([base * (1 + 0.1 * bias + 0.3 * rf) + np.diag([index, 2 * bias, rf]) * 10.0 + 1j * index * base / 20
+                     for index in range(RUN_FREQUENCY.size)])
+
+
+def runs_for(codes):
+    plots = []
+    for bias in codes:
+        for rf in codes:
+            z = code_z(bias, rf)
+            for driven in range(3):
+                vectors = {"frequency": RUN_FREQUENCY.astype(complex)}
+                vectors.update({f"v({port})": z[:, sensed, driven] for sensed, port in enumerate(PORTS)})
+                plots.append(Plot("AC Analysis", vectors=vectors))
+    return plots
+
+
+def test_code_results_keep_each_code_and_port_apart():
+    codes = (0, 3)
+    spans = {"band": (1e6, 1e10), "below": (1e4, 1e6)}
+    results = stability.code_results(runs_for(codes), PORTS, codes, spans)
+    assert set(results) == {(output, span) for output in stability.OUTPUTS for span in spans}
+    for bias in codes:
+        for rf in codes:
+            for output in stability.OUTPUTS:
+                mu = mu_factor(s_from_z(*twoport(code_z(bias, rf), output)))
+                for span, (low, high) in spans.items():
+                    assert results[output, span][bias, rf] == pytest.approx(mu_min(RUN_FREQUENCY, mu, low, high))
+    # the codes must differ, so a swap of bias and RF shows
+    assert results["differential", "band"][0, 3][0] != pytest.approx(results["differential", "band"][3, 0][0])
+
+
+def test_code_results_refuse_a_missing_run_or_a_garbled_axis():
+    plots = runs_for((0, 3))
+    with pytest.raises(ValueError):
+        stability.code_results(plots[:-1], PORTS, (0, 3), {"band": (1e6, 1e10)})
+    plots[4].vectors["frequency"] = plots[4].vectors["frequency"] * np.array([1, 1, 1.5, 1])
+    with pytest.raises(ValueError):
+        stability.code_results(plots, PORTS, (0, 3), {"band": (1e6, 1e10)})
+
+
+@pytest.mark.parametrize("order", [((0, 0), (2, 4), (4, 1)), ((4, 1), (2, 4), (0, 0))])
+def test_least_stable_figures_name_the_code_and_the_frequency_in_mhz(order):
+    values = {(0, 0): (1.3, 1e8), (2, 4): (1.05, 2.5e7), (4, 1): (1.2, 1e9)}
+    figures = stability.least_stable_figures({code: values[code] for code in order}, "mu_min")
+    assert figures == {"mu_min": 1.05, "mu_min_bias_code": 2, "mu_min_rf_code": 4, "mu_min_frequency_mhz": 25.0}

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from eisel import twotone
 from eisel.twotone import iip3_dbm, intermodulation, tone_amplitudes
 
 F1, F2 = 100e6, 101e6
@@ -57,6 +58,48 @@ def test_intermodulation_reads_the_differential_output_after_the_start():
     fundamental, products = intermodulation(t, common + x / 2 + junk, common - x / 2, (F1, F2), 1e-6)
     np.testing.assert_allclose(fundamental, [0.01, 0.01], rtol=2e-3)
     np.testing.assert_allclose(products, [1e-4, 3e-4], rtol=2e-2)
+
+
+def test_two_tone_figures_in_mv_uv_and_dbm():
+    t = uneven_time(10e-6, 40000, seed=3)
+    x = 0.01 * np.cos(2 * np.pi * F1 * t) + 0.01 * np.cos(2 * np.pi * F2 * t) + 1e-4 * np.cos(2 * np.pi * (2 * F1 - F2) * t) \
+        + 3e-4 * np.cos(2 * np.pi * (2 * F2 - F1) * t)
+    figures = twotone.two_tone_figures(t, 0.9 + x / 2, 0.9 - x / 2, (F1, F2), 1e-6, -25.0)
+    assert figures["fundamental_mv"] == pytest.approx(10.0, rel=2e-3)
+    assert figures["im3_uv"] == pytest.approx(200.0, rel=2e-2)
+    # products of 1e-4 and 3e-4 average to a power of 5e-8 against 1e-4 for the tones
+    assert figures["iip3_dbm"] == pytest.approx(-25.0 + 10 * np.log10(1e-4 / 5e-8) / 2, abs=0.05)
+
+
+@pytest.mark.parametrize("pin_dbm", [-25.0, -10.0])
+def test_each_tone_makes_the_stated_power_available(pin_dbm):
+    text = twotone.tone_sources("vs", "src", pin_dbm, (490e6, 510e6))
+    first, second = text.splitlines()
+    assert first.startswith("vs src 0 dc 0 sin(0 ") and first.endswith(" 4.9e+08)")
+    assert second.startswith("vs2 src2 src sin(0 ") and second.endswith(" 5.1e+08)")
+    for line in (first, second):
+        emf = float(line.split("sin(0 ")[1].split()[0])
+        # half the EMF across a matched 50 ohm load, as a peak
+        assert dbm(emf / 2) == pytest.approx(pin_dbm, abs=1e-4)
+
+
+def test_the_bench_level_is_35_6_mv_of_emf_for_each_tone():
+    for line in twotone.tone_sources("vs", "src", -25.0, (490e6, 510e6)).splitlines():
+        assert float(line.split("sin(0 ")[1].split()[0]) == pytest.approx(0.0355656, rel=1e-5)
+
+
+@pytest.mark.parametrize("at", [0, 1000, -1])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_a_record_that_is_not_a_number_is_refused(at, bad):
+    t = uneven_time(10e-6, 40000, seed=4)
+    v = 0.01 * np.cos(2 * np.pi * F1 * t)
+    time = t.copy()
+    time[at] = bad
+    with pytest.raises(ValueError):
+        tone_amplitudes(time, v, [F1])
+    v[at] = bad
+    with pytest.raises(ValueError):
+        tone_amplitudes(t, v, [F1])
 
 
 def test_intermodulation_fails_on_one_tone_or_a_short_record():
