@@ -263,3 +263,13 @@ The cause is the cascode bias. vcp sits two diode drops (MPD1 and MPD2) below vc
 2. MPD1's gate was tied to vcp, so that the two diodes act as one device of twice the length with one threshold, and RCP was lengthened (30 to 60 um) to make up the lost drop. MPD1 then runs in triode by design, which the row counts as a miss (0.009 V at best with RCP at 30 um), so this was not kept.
 
 No change was kept. A cascode bias that follows one threshold and the main devices' saturation voltage (a single diode at a current density set from IBIAS, in the usual low-voltage cascode form) is the next step, and it changes the drawn core and the sensor. The two corners stand in the schematic configuration, and the misses stand in signoff/pending.
+
+A frequency that is not a number read as a sweep point
+------------------------------------------------------
+
+A raw file in ASCII form with nan or inf among its values was read without error, and the measurement code took it as a number. ``point_at([1e8, nan, 1e9], 1e9)`` returned the NaN point, because numpy's argmin returns the first NaN and a NaN distance never fails the check against the 0.1% slack, so a sweep with a NaN frequency could hand on the gain of another point as the gain at 1 GHz. The smallest mu, the loop margin and the settling time took a NaN axis the same way. The raw reader now refuses any value that is not finite, in ASCII and binary plots, and so does every function that takes a frequency or time axis (point_at, in_band, mu_min, the loop margin, settle_time, ring_down and the two-tone amplitudes), as well as the printing of every bench figure.
+
+Readings on the edge of the training range
+------------------------------------------
+
+The range flag compared each reading with its training range and no more. The corner dies were training dies themselves, so the readings at the four corners lay 0.02 to 0.34 uV inside the range, and any change to the circuit could fail the readings_in_range row without any loss of accuracy. A reading may now lie up to 1 mV outside its range (RANGE_MARGIN_V in the model), and the trim bench prints the distance to that widened range as range_margin_mv. The margin is small because the network extrapolates steeply: 10 mV beyond the range moves the predicted gain by 3 to 3.5 dB, against about 0.7 dB inside it.
