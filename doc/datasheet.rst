@@ -27,7 +27,7 @@ Pins
      - to the passive mixer through MIM caps (2.8 pF on OUTP, 7.3 pF on OUTN)
    * - IREF
      - in
-     - 100 uA reference current from the bench, into an NMOS diode
+     - 100 uA +-10% reference current into an NMOS diode, pin at 0.73 to 0.76 V
    * - BIAS_CODE[2:0], RF_CODE[2:0]
      - in
      - static trim codes
@@ -41,7 +41,7 @@ Pins
 Trim codes
 ----------
 
-Codes 5 to 7 decode as code 2. The bias code switches 3-unit legs of the mirror on top of a 14-unit base leg (unit 5 uA). The feedback bank is ten equal res_high_po units (5.73 by 1.93 um): a base of four in series and a parallel pair (4.5 units), then four single segments with a tap after each. RFIN reaches the bank through tap switches of one size. The RF code turns on the tap switches from tap 4 - n upwards (tap 4's switch is always on), so the lowest closed tap sets RF and the segments above it are bypassed.
+Codes 5 to 7 decode as code 2. The bias code switches 3-unit legs of the mirror on top of a 14-unit base leg (unit 5 uA). The feedback bank is ten equal res_high_po units (5.73 by 1.93 um): a base of four in series and a parallel pair (4.5 units), then four single segments with a tap after each. RFIN reaches the bank through tap switches of one size. RF code n turns on the tap switches from tap n upwards (tap 4's switch is always on), so the lowest closed tap sets RF and the segments above it are bypassed.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,17 @@ Codes 5 to 7 decode as code 2. The bias code switches 3-unit legs of the mirror 
 
 MP1 has 48 times the fingers of the bias diode MPB, so branch N carries 48 times I_BIAS (4.8 mA at code 2). The rf_bank bench gives RF at code 2 as 1222 ohm at 1 GHz at tt (1092 to 1356 ohm over the corners) with both ends held, and every code within 1.02% of its ratio to code 2 at the four corners (rf_step row, ``signoff run signoff/eisel_schematic.toml``).
 
+Integration
+-----------
+
+We designed and judged Eisel with a passive mixer as its load. Each output drives two nfet_01v8 switches (W 10 um, L 0.15 um, two fingers) held on with their gates at VDD, and each switch goes into 1 kohm to a 0.5 V bias. OUTP and OUTN leave the core through MIM caps, so they take their DC level from that load (0.5 V in every bench). The balance rows depend on this load, because OUTP's node sees R_P in parallel with the mixer through COP. Another load must be run through the trim bench again before the balance figures are used.
+
+- The trim, select and enable pins are static CMOS inputs of sky130_fd_sc_hd gates on VDD. The benches drive them to VSS or VDD through 1 kohm, and no other level was simulated.
+- The LNA core has no power-down of its own. With VDD and IREF present it draws its branch currents at any code. SENSE_EN powers down the sensor alone.
+- IREF must come from a reference on the SoC, within +-10% of 100 uA. The trim bench held every RF row at both ends of that range at ss_hot and ff_cold (crossings, extracted core). The pin sits at 0.73 to 0.76 V in those runs, and no other corner was run for compliance.
+- RFIN needs a DC block off chip. RFIN sits at about 0.32 V.
+- Eisel holds no ESD protection, no on-chip reference, no gain steps and no on-chip code search. The tester sets the codes.
+
 Test procedure
 --------------
 
@@ -86,7 +97,7 @@ The tester works at 27 C and 1.8 V with IREF at 100 uA and the RF ports unconnec
 
 1. Set SENSE_EN high and the trim pins to code 2.
 2. For each SENSE_SEL from 0 to 9, read SENSE_OUT with a DC voltmeter (the benches model it as 1 Mohm with 10 pF). The channels are RFIN_S, OUTP_S, OUTN_S, N1_S, P1_S, VBP_S, VBG_S, VCN_S, VCP_S and VR_S, in that order.
-3. Run the network (eisel.model.pick with model/network.txt and the codes that doc/trim_map.csv keeps out). It returns the bias and RF codes, the smallest predicted margin in units of each network's held-out RMS error, and a flag that is false when any reading lies outside the training range.
+3. Run the network (eisel.model.pick with model/network.txt and the codes that doc/trim_map.csv keeps out). It returns the bias and RF codes, the smallest predicted margin in units of each network's held-out RMS error, and a flag that is false when any reading lies more than 1 mV outside its training range. Beyond the range the network extrapolates steeply (10 mV moves the predicted gain by 3 to 3.5 dB), so the margin is kept to 1 mV.
 4. Set BIAS_CODE and RF_CODE to the pick, and set SENSE_EN low, which powers the sensor down (at most 0.020 uA at the four corners, schematic run).
 
 A die whose flag is false, or whose best margin is negative, is reported rather than trimmed blind. The pick always returns a code.
@@ -335,7 +346,7 @@ The model (eisel/model.py) scales each of the twelve inputs (ten readings and tw
      - 58 of 60
      - 58 of 60
 
-The held-out RMS errors, in which the pick counts its margins, are 0.122 dB (gain), 0.044 dB (NF) and 0.87 dB (S11). The committed network and the retrained one are the same file, because the simulation and the fit are repeatable. Before ``make model`` was run for the present sensor, the bench scored the network of the previous sensor on the new dies at a pooled FoM of 3.03 and a gain error of 2.74 dB, with no held-out die in range, and both rows failed.
+The held-out RMS errors, in which the pick counts its margins, are 0.122 dB (gain), 0.044 dB (NF) and 0.87 dB (S11). The committed network and the retrained one are the same file, because the simulation and the fit are repeatable.
 
 The pooled FoM counts the codes' own spread. A network that sees the two codes alone scores 0.361 pooled, so the sensor takes the pooled FoM from 0.361 to 0.147. At a single code the FoM is 0.32 to 0.51, so the sensor explains 74 to 90% of the gain's variance across dies. A linear fit of each of the die's draws from the ten readings on the training dies leaves 2.3% of the NMOS draw's variance, 1.2% of the PMOS draw's and 1.6% of the resistor draw's, and 98% of the capacitor draw's, which the sensor cannot see because it has no capacitors. What the sensor cannot see, the capacitor draw and the core's own mismatch, is expected to make up most of the gain error that is left.
 
@@ -381,7 +392,7 @@ Mismatch and process spread
      - 0.068 dB
      - 0.301 dB
 
-Two of the 100 samples (32 and 54) read outside the training range, so the readings_in_range row would fail there. CI runs the first 8 samples, which are in range. The gain's sigma is larger than the 0.089 dB of an earlier run with the nominal code for every sample, because the pick moves with each sample's readings.
+Two of the 100 samples (32 and 54) read outside the training range, so the readings_in_range row would fail there. CI runs the first 8 samples, which are in range. The gain's sigma is larger than the 0.089 dB that ``make mismatch`` gave at commit 2f90d3a with the nominal code for every sample, because the pick moves with each sample's readings.
 
 ``make spread`` runs the spread bench on the extracted core (spread.csv). Each die draws its NMOS, PMOS, resistor and capacitor corner parameters from its seed, as a normal distribution cut at three sigma with three sigma at the kit's corners, and adds local mismatch with its own seed. The bench first checks its own machinery:
 
@@ -390,7 +401,7 @@ Two of the 100 samples (32 and 54) read outside the training range, so the readi
 - 20 check dies stay inside the ss and ff currents, with die-to-die sigmas of 16.5% (NMOS), 21.9% (PMOS) and 4.8% (resistor);
 - two seeds give two dies (5.4% apart in NMOS current).
 
-Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes) the gain is 20.28 dB with a sigma of 0.34 dB, NF 2.99 dB (sigma 0.068 dB) and S11 -20.4 dB (sigma 0.72 dB). A linear fit of the gain from the ten sensor readings, scored leave-one-out, gives an RMS error of 0.48 times the gain's standard deviation (0.82 with the first sensor, see Calibration).
+Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes) the gain is 20.28 dB with a sigma of 0.34 dB, NF 2.99 dB (sigma 0.068 dB) and S11 -20.4 dB (sigma 0.72 dB). A linear fit of the gain from the ten sensor readings, scored leave-one-out, gives an RMS error of 0.48 times the gain's standard deviation (0.82 from ``make spread`` at commit 2f90d3a, with the first sensor, see Calibration).
 
 Noise budget
 ------------
@@ -433,7 +444,7 @@ The replica sensor is a copy of lna_core at the core's finger width and length. 
 
 VR_S is the bottom of RI, so VBP_S - VR_S is IREF's copy times one RT unit, about 100 mV. It gives the network the sheet resistance of res_high_po with the error of the mirror's L 4 um leg and of one unit's mismatch. The first sensor read VR_S at the top of RBIAS, whose current came through MPG (one 5 um finger at L 0.15 um), so the reading mixed the resistor with that device's draw and mismatch (see the design failures, section Model gain error at a mismatch sample). That node (rbias_top) is now off the mux.
 
-With SENSE_EN low the mirror opens the sensor leg, holds VBP_S at VDD, and opens the header and the ground switch of the sensor's resistor strings (MPHEAD and MSGND), so no sensor node is held high against the idle mux.
+With SENSE_EN low the mirror opens the sensor leg and the header and ground switch of the sensor's resistor strings (MPHEAD and MSGND), and MPOFF holds VR_S, and through RI also VBP_S, at VDD to cut off the sensor's PMOS devices. The idle mux grounds SENSE_OUT, so VR_S and VBP_S are held high against the off PMOS switches of channels 9 and 5, which leak. This is an open fault (see Known limits).
 
 The sensor bench (benches/sensor.py) selects each channel in turn, so the node carries the mux and the tester load (1 Mohm, 10 pF), and compares it with its core node at the corner's own supply and temperature, with nominal codes. The table gives sensor / core from the sensor bench in ``signoff run signoff/eisel_schematic.toml`` (schematic with estimated wire loads).
 
@@ -646,7 +657,7 @@ At the crossings (``make crossings``) the smallest is 0.121 V, at ff, 85 C and 1
 Drawn core
 ----------
 
-eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 365.1 by 458.9 um (0.168 mm2), drawn by layout/eisel_core.tcl (``make layout``) from the kit's device generators. It has zero DRC errors in Magic's full rules and in KLayout's deck, and its extraction matches the schematic in netgen (``signoff run signoff/eisel_core.toml``, which also plants a fault with CFB's plates swapped and sees LVS fail). Extraction is capacitance only.
+eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 365.1 by 458.9 um (0.168 mm2), drawn by layout/eisel_core.tcl (``make layout``) from the kit's device generators. It has zero DRC errors in Magic's full rules and in KLayout's deck, which sign-off runs without the antenna and density rules, and its extraction matches the schematic in netgen (``signoff run signoff/eisel_core.toml``, which also plants a fault with CFB's plates swapped and sees LVS fail). Extraction is capacitance only.
 
 .. image:: layout.png
 

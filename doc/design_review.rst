@@ -82,7 +82,7 @@ Second reading of the plan
 Review of the as-built changes
 ------------------------------
 
-The changes were a shunt load at OUTN (RLN with CLN), the common-gate device at 0.3 mA with R_T at 1 kohm, a resistive divider for VCP, larger bias resistors and coupling caps, and the trim bench's two sessions on one netlist text. The review worked cases by hand and confirmed each finding with its own ngspice runs.
+The changes were a shunt load at OUTN (RLN with CLN), the common-gate device at 0.3 mA with R_T at 1 kohm, a resistive divider for VCP, larger bias resistors and coupling caps, and the trim bench's two sessions on one netlist text. The review read the netlists and benches, worked each case on paper, and confirmed each finding with its own ngspice runs. The paper work is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,76 @@ Review of the plan for corners, layout and the model
      - medium
      - The calibration bench scores the retrained and the committed network on the same freshly simulated held-out dies and prints the worse of the two for each locked figure.
      - calibration bench: fom_gain, pick_pass_pct and gain_error_db, each with its _retrained and _committed figures
+
+Review of the calibrated IP
+---------------------------
+
+The IP was read as a design review: a clean-clone CI run, the layout and an extraction with wire resistance in a scratch configuration, operating points at the locked corners and at the fs, sf and fast-hot crossings, the logic and its routed netlist, 133 one-line changes to the measurement code, the datasheet, and the committed network on 40 dies with unused seeds. The rows below are the findings that the repairs took up. The layout findings and the trim's job are the next work and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - The routed netlist of eisel_ctrl (29 logic cells and 31 port buffers from the flow's own synthesis) was simulated nowhere, and the top level simulated the project's own synthesis.
+     - high
+     - The flow bench runs the logic bench's two testbenches on the routed 6_final.v. Two output nets swapped in a scratch copy gave 1024 failures.
+     - routed_function and routed_reset rows (0 and 0), flow bench
+   * - A decoder row that leaves an output constant (a tie cell) stopped the logic netlister before it reached its tie branch.
+     - medium
+     - The open side of a tie cell is left unconnected before pin directions are read.
+     - tests/test_logic_netlist.py
+   * - The hold check could not fail, because the 2 ns port delays applied to min as well as max.
+     - medium
+     - The port delays bound max only, with min at 0. Hold now sets both slack rows (0.638 ns slow, 0.223 ns fast).
+     - flow bench slack rows
+   * - The order of the short bits was seen only by the model-error row (SHORT bus reversed: span 1.859, gain 19.68 dB).
+     - medium
+     - The top bench steps all five RF codes through the logic and compares each bank ratio to code 2 with its ideal. With the bus reversed the row reads 43%.
+     - rf_trim_steps row, at most 2% (0.229% at tt)
+   * - The exhaustive logic bench applied 2048 words twice and called them 4096 vectors.
+     - low
+     - The loop is sized from the 11 input bits and counts the distinct words applied (2048).
+     - logic bench, tests/test_logic.py
+   * - The reset test sampled once, so an X under 5 ns passed, and synthesis checked for loops only after mapping, so an inferred latch passed as gates.
+     - medium
+     - The reset test samples every output change after the drive. Synthesis refuses latch cells and runs its checks before mapping.
+     - tests/test_logic.py with planted latch cases; logic bench unknown_outputs row
+   * - pin_levels and alter_pins had no test, so a most-significant-bit-first reading survived.
+     - medium
+     - Every bias and RF code and every mux channel is run through the RTL in Icarus against the pins.
+     - tests/test_top.py
+   * - The die session had no test, formulas had moved back into the benches, and non-finite axes were accepted (37 of 133 one-line changes survived).
+     - high
+     - Session tests on two stand-in decks, formulas in the eisel package with known answers, non-finite values refused.
+     - pytest; the rerun below (71 of 73 caught)
+   * - The skewed process files and fast-hot at 1.98 V were never run. Headroom is 0.060 V at fs, -40 C (MP1C, code 4) and 0.057 V at ff, 85 C, 1.98 V (MPBC, code 0), on the schematic.
+     - high
+     - Not mended. The two corners now stand in the schematic configuration, and fs and sf at -40 C and 85 C are crossings. VCP follows two PMOS thresholds, and no sizing of the present generator met the row at every corner (best 0.067 V, design failures, section Cascode bias at the skewed corners).
+     - headroom row in the schematic configuration at fs_cold and ff_hot_hv, pending
+   * - With SENSE_EN low the mirror holds VR_S and VBP_S at VDD against the idle mux, whose grounded output leaks through channels 5 and 9. The sensor alone draws 1.415 uA at ff, 85 C, 1.98 V.
+     - medium
+     - Not mended. The corner stands in the schematic configuration, and the row does not yet count the mirror's switches and the mux.
+     - sensor_off_current row at ff_hot_hv, pending
+   * - IREF was ideal with no stated tolerance.
+     - medium
+     - IREF is settable per corner. At +-10% the trim bench on the extracted core holds gain, NF (and its 4.3 dB target), S11, balance and power at ss_hot and ff_cold, with the IREF pin at 0.730 to 0.758 V. The readings leave the training range at those four crossings, so the tester's IREF must be held tighter than 10%.
+     - crossings ss_hot_iref_low and _high, ff_cold_iref_low and _high (make crossings)
+   * - The range flag had 0.02 to 0.34 uV to spare at the corners, and an fs die read 9 mV outside the training range.
+     - high
+     - A reading may lie 1 mV beyond its training range (RANGE_MARGIN_V). The kit-corner dies of the training set now include fs and sf with each passive corner.
+     - pytest range cases; range_margin_mv printed by the trim bench at every corner
+   * - The calibration bench needed about 47 minutes on two cores against its own 30-minute limit.
+     - medium
+     - The kit-corner dies take five codes, the workers follow the cores the process may use, and the limit is 60 minutes, set from a run under taskset -c 0,1 (README, section Commands).
+     - calibration bench's die costs, printed each run
+   * - The datasheet gave no output load, logic levels or power-down, and said that code n closes taps from 4 - n.
+     - medium
+     - An integration section and the corrected sentence.
+     - datasheet, sections Integration and Trim codes
 
 Rerun of the one-line changes to the measurement code
 -----------------------------------------------------

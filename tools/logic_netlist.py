@@ -1,12 +1,3 @@
-"""Write a Yosys JSON netlist of sky130_fd_sc_hd cells as one SPICE subcircuit.
-
-Usage: logic_netlist.py NETLIST.json OUT.spice
-
-Ports come out as VDD VSS, then the inputs, then the outputs, in the order of
-the module's declaration and with bit 0 of a bus first (bias_code_0). Cell pins
-follow the kit's .subckt line for that cell.
-"""
-
 import json
 import os
 import re
@@ -80,6 +71,7 @@ def build(design, orders):
         node_of[bit] = node
 
     # MODULE PORTS
+    # ports as VDD VSS, inputs, outputs, in declaration order with bit 0 of a bus first
     for name, port in module["ports"].items():
         if port["direction"] not in ("input", "output"):
             raise NetlistError(f"port {name} is {port['direction']}, only input and output are handled")
