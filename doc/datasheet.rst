@@ -435,7 +435,7 @@ The trim bench lists each device's part of the noise factor at 1 GHz, in units o
 Stability
 ---------
 
-The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, at the nine pairs of bias and RF codes 0, 2 and 4. The self-bias loop sets the smallest phase margin, 65.8 degrees at ss_hot with codes 0 and 0, crossing near 21 MHz. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. At ss_cold and ff_cold on the extracted core (``signoff sim signoff/eisel.toml kick --corner ss_cold,ff_cold``) every response settles within 1% of its peak in 54 ns, with at most two swings above 1%.
+The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, at the nine pairs of bias and RF codes 0, 2 and 4. The self-bias loop sets the smallest phase margin, 65.8 degrees at ss_hot with codes 0 and 0, crossing near 21 MHz. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. On the extracted core at ss_cold (``signoff sim signoff/eisel.toml kick --corner ss_cold``, run once outside CI at commit 8288a1a) the slowest response settles within 1% of its peak in 53.8 ns. The same bench at ss_cold and ff_cold at commit 2f90d3a gave at most 54 ns, with at most two swings above 1%.
 
 Sensor
 ------

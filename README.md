@@ -113,9 +113,9 @@ Runs outside CI, whose results are committed:
 
 | bench | configuration | prints |
 |---|---|---|
-| trim | main, schematic | the ten sensor voltages at 27 C and 1.8 V, readings_in_range, the code that the committed network picks, the model's gain error at the test condition with that code, then gain_db, nf_db, s11_db, the output balance, power_mw and each device's part of the noise factor at the corner |
-| calibration | main, tt | 500 training dies at five codes, 9 kit-corner dies and 60 held-out dies at 25 codes, the retrained network, fom_gain, pick_pass_pct and gain_error_db (the worse of the retrained and the committed network), each network's figures, the FoM at each code and a codes-only FoM |
-| top | main | gain_db of the whole circuit in transient with a -40 dBm tone; the feedback bank's span from RF code 0 to 4 set through the logic |
+| trim | main, schematic | the ten sensor voltages at 27 C and 1.8 V, readings_in_range and range_margin_mv (the smallest distance of any reading inside its training range widened by 1 mV), the code that the committed network picks, the model's gain error at the test condition with that code, then gain_db, nf_db, s11_db, the output balance, power_mw and each device's part of the noise factor at the corner |
+| calibration | main, tt | 500 training dies and 15 kit-corner dies (tt, ss, ff, fs and sf, each with nominal, high and low passives) at five codes and 60 held-out dies at 25 codes, each die's cost, the retrained network, fom_gain, pick_pass_pct and gain_error_db (the worse of the retrained and the committed network), each network's figures, the FoM at each code and a codes-only FoM |
+| top | main | gain_db of the whole circuit in transient with a -40 dBm tone; the feedback bank at all five RF codes set through the logic, as the span from code 0 to 4 and the largest error of a code's ratio to code 2 (rf_step_error_pct) |
 | stability | main | mu_min over 10 MHz to 20 GHz and mu_min_below_band over 1 kHz to 10 MHz, at all 25 codes, with the mixer load on both outputs |
 | startup | main | settle_us after a 1 us supply ramp, with the sensor on, against the operating point |
 | iip3 | main | iip3_dbm from a two-tone transient at 490 and 510 MHz |
@@ -128,7 +128,7 @@ Runs outside CI, whose results are committed:
 | rf_bank | schematic | rf_step_error_pct, the feedback bank at each code against code 2 |
 | sensor | schematic | each sensor node beside its core node, and the sensor's current with SENSE_EN low from a transient |
 | trim_map | main | gain, NF and S11 at all 25 codes; no row, run by make trim-map |
-| flow | main, once | drc_violations after detailed routing, and the worst of setup and hold slack of eisel_ctrl at the slow and fast Liberty corners, each timed alone on the routed block |
+| flow | main, once | drc_violations after detailed routing, the worst of setup and hold slack of eisel_ctrl at the slow and fast Liberty corners, each timed alone on the routed block, and the failures and unknown outputs of the logic bench's two testbenches on the routed netlist (6_final.v) |
 
 ## Planted faults
 
