@@ -308,49 +308,42 @@ Calibration
 The calibration bench (``signoff run signoff/eisel.toml``, bench calibration, at tt) simulates every die at the test condition, 27 C and 1.8 V, on the extracted core. Each die is one ngspice session with its own seed: the ten readings through the mux into the tester's voltmeter, then AC and noise at each of its codes, with the trim bench's definitions of gain and NF at 1 GHz and of S11 as the largest from 0.1 to 1 GHz. Each die draws its NMOS, PMOS, resistor and capacitor corner parameters (see Mismatch and process spread) and adds local mismatch.
 
 - 500 training dies (seeds 11001 to 11500), each at five codes, one of each bias and each RF code on a diagonal that moves from die to die, so that each of the 25 codes meets 100 dies.
-- 9 kit-corner dies at 25 codes, tt, ss and ff with nominal, high and low passives, also for training. They put the dies that the trim bench meets at its corners inside the training range.
+- 15 kit-corner dies at five codes on the same diagonal, the kit's tt, ss, ff, fs and sf files each with nominal, high and low passives, also for training. They put the dies that the trim bench meets at its corners inside the training range, and fs and sf dies there too.
 - 60 held-out dies (seeds 12001 to 12060) at 25 codes.
 
-One die at 25 codes took 27.4 s alone. The 569 dies take 711 s on 8 workers, 10.0 s a die on each worker on average.
+In ``make model`` at commit ac6bab7 on six workers (taskset -c 2-7) a die at five codes took 8.2 s (median) and a die at 25 codes 19.1 s, 5500 worker-seconds in all and 920 s of wall time. About 5 s of each die is the netlist and the ten operating points of the readout, and each code adds about 0.5 s. The README gives the cost on two cores.
 
-The model (eisel/model.py) scales each of the twelve inputs (ten readings and two codes) to its training range, and fits one network of 12 tanh neurons to each of gain, NF and S11 by Levenberg-Marquardt (scipy) from fixed-seed starting weights. ``make model`` runs the bench and commits the network that it retrains as model/network.txt. The bench retrains on every run and scores both the retrained and the committed network on the same fresh held-out dies. The locked figures are the worse of the two.
+The model (eisel/model.py) scales each of the twelve inputs (ten readings and two codes) to its training range, and fits one network of 12 tanh neurons to each of gain, NF and S11 by Levenberg-Marquardt (scipy) from fixed-seed starting weights. ``make model`` runs the bench and commits the network that it retrains as model/network.txt. The bench retrains on every run and scores both the retrained and the committed network on the same fresh held-out dies. The locked figures are the worse of the two. The table gives the network retrained by ``make model`` at commit ac6bab7 and committed after it. The simulation and the fit repeat exactly, so the bench in CI retrains the same file.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - retrained
-     - committed
+     - value
    * - gain FoM, pooled over 25 codes (fom_gain)
-     - 0.147
-     - 0.147
+     - 0.151
    * - gain FoM at each code
-     - 0.318 to 0.510
-     - 0.318 to 0.510
+     - 0.321 to 0.519 (above 0.5 at bias code 0 with RF codes 1, 2 and 4)
    * - NF FoM, S11 FoM
-     - 0.152, 0.345
-     - 0.152, 0.345
+     - 0.140, 0.354
    * - held-out dies passing with the picked code, of those passing with their best (pick_pass_pct)
      - 100%
-     - 100%
    * - largest gain error at the picked code (gain_error_db)
-     - 0.316 dB
-     - 0.316 dB
+     - 0.296 dB
    * - largest gain error at the nominal code, at the best code
-     - 0.316 dB, 0.409 dB
-     - 0.316 dB, 0.409 dB
+     - 0.296 dB, 0.361 dB
    * - held-out dies passing with no trim, the picked code, the best code
-     - 100%, 100%, 100%
      - 100%, 100%, 100%
    * - held-out dies with every reading in range
      - 58 of 60
-     - 58 of 60
 
-The held-out RMS errors, in which the pick counts its margins, are 0.122 dB (gain), 0.044 dB (NF) and 0.87 dB (S11). The committed network and the retrained one are the same file, because the simulation and the fit are repeatable.
+The held-out RMS errors, in which the pick counts its margins, are 0.126 dB (gain), 0.040 dB (NF) and 0.90 dB (S11).
 
-The pooled FoM counts the codes' own spread. A network that sees the two codes alone scores 0.361 pooled, so the sensor takes the pooled FoM from 0.361 to 0.147. At a single code the FoM is 0.32 to 0.51, so the sensor explains 74 to 90% of the gain's variance across dies. A linear fit of each of the die's draws from the ten readings on the training dies leaves 2.3% of the NMOS draw's variance, 1.2% of the PMOS draw's and 1.6% of the resistor draw's, and 98% of the capacitor draw's, which the sensor cannot see because it has no capacitors. What the sensor cannot see, the capacitor draw and the core's own mismatch, is expected to make up most of the gain error that is left.
+The pooled FoM counts the codes' own spread. A network that sees the two codes alone scores 0.362 pooled, so the sensor takes the pooled FoM from 0.362 to 0.151. At a single code the FoM is 0.32 to 0.52, so the sensor explains 73 to 90% of the gain's variance across dies. A linear fit of each of the die's draws from the ten readings on the training dies leaves 2.3% of the NMOS draw's variance, 1.2% of the PMOS draw's and 1.6% of the resistor draw's, and 98% of the capacitor draw's, which the sensor cannot see because it has no capacitors. What the sensor cannot see, the capacitor draw and the core's own mismatch, is expected to make up most of the gain error that is left.
 
-At the test condition every held-out die passes at every code, so the pass ratios are 100% before and after trim. The pick follows the S11 margin, the smallest in units of its RMS error, and chose code 2 and 2 for 46 dies, 2 and 3 for 13 and 2 and 1 for one. Two held-out dies are flagged out of range: seed 12006 reads P1_S 1.4 mV below the lowest training reading, and seed 12045 reads RFIN_S 3.5 mV above the highest.
+At the test condition every held-out die passes at every code, so the pass ratios are 100% before and after trim. The pick follows the S11 margin, the smallest in units of its RMS error, and chose code 2 and 2 for 54 dies, 2 and 3 for three and 2 and 1 for three. Two held-out dies are flagged out of range, beyond the 1 mV margin: seed 12006 reads P1_S 1.4 mV below the lowest training reading, and seed 12045 reads RFIN_S 3.5 mV above the highest.
+
+OUTP_S is close to a linear function of RFIN_S, because RFIN_S is MN2_S's current times R_T and OUTP_S is VDD less the same current times R_P, so it adds only the mismatch of R_P against R_T. We kept it. Refitting the gain network on the dies of the same ``make model`` run without OUTP_S (a scratch script with the model's own fit) gave a pooled FoM of 0.151 and 0.331 to 0.522 at each code, against 0.155 and 0.339 to 0.550 with all ten readings and that script's scaling, so removing it gains nothing beyond the fit's own scatter. What is left of the gain error is the capacitor draw and the core's own mismatch, which no DC node of the present sensor sees, so a replacement channel needs a sensor change rather than another node of this one.
 
 .. image:: calibration.png
 
@@ -545,7 +538,7 @@ The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the 
      - 0.020
      - 0.002
 
-The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. At the crossing of ff, 85 C and 1.62 V it is 0.74 uA with low and with high passives (``make crossings``).
+The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. It counts the sensor alone, not the mirror's power-down switches or the mux. At the crossing of ff, 85 C and 1.62 V it is 0.74 uA with low and with high passives, and at ff, 85 C and 1.98 V it is 1.415 uA, against the 1 uA of its row (``make crossings``, schematic). MPOFF and the off mux switches of channels 5 and 9 carry more, uncounted. The leak and the count are open and stand in signoff/pending.
 
 The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corner's process and passives. The trim bench's readings in ``signoff run signoff/eisel.toml`` (extracted core) are:
 
@@ -652,7 +645,31 @@ The headroom bench (schematic) takes abs(vds) - abs(vdsat) of every transistor o
      - 0.154 V
      - MPBC, code 0
 
-At the crossings (``make crossings``) the smallest is 0.121 V, at ff, 85 C and 1.62 V with low passives. Note that VCP reaches VSS at ss_cold (4 mV), so the PMOS cascode bias has no range left there, and the sensor's VCP_S reads 0 V for such a die.
+The kit's skewed process files and fast and hot at 1.98 V break the row. In the crossing runs (``make crossings``, schematic) the smallest margins are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - smallest margin
+     - device and bias code
+   * - fs, -40 C, 1.62 V
+     - 0.060 V
+     - MP1C, code 4
+   * - fs, 85 C, 1.62 V
+     - 0.106 V
+     - MP1, code 4
+   * - sf, -40 C, 1.62 V
+     - 0.168 V
+     - MN1, code 4
+   * - sf, 85 C, 1.62 V
+     - 0.140 V
+     - MN1, code 4
+   * - ff, 85 C, 1.98 V
+     - 0.057 V
+     - MPBC, code 0
+
+The two misses are open. VCP sits two PMOS diode drops below its top, and those diodes carry only 0.4 to 7 uA, so VDD - VCP follows twice the PMOS threshold. At fs and -40 C VCP must rise by at least 40 mV while at fs and 85 C it may rise by no more than 6 mV, and no sizing of the present generator met both (design failures, section Cascode bias at the skewed corners). Both corners stand in the schematic configuration, and the row stands in signoff/pending. The other crossings hold at 0.106 V or more. Note that VCP reaches VSS at ss_cold (4 mV), so the PMOS cascode bias has no range left there, and the sensor's VCP_S reads 0 V for such a die.
 
 Drawn core
 ----------
@@ -713,7 +730,10 @@ Known limits
 - The sensor has no capacitors, so the capacitor draw is invisible to the network.
 - At the test condition every held-out die passes at every code, so pick_pass_pct is 100% and the pass ratios do not tell the pick from no trim. The corners that matter for the pick are covered by the trim map's guard band instead.
 - Ten codes with low bias are kept out of the pick, because their NF at ss_hot is within 0.15 dB of the 4.3 dB NF target or above it, although they meet the specification's 5 dB.
-- At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is 1.60 dB with the picked code (2 and 3), above the 1.5 dB of its own row (``make crossings``).
+- At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is above the 1.5 dB of its own row (``make crossings``). It is left for the redraw of the core's RF nets, which sets it.
+- Headroom misses its 0.1 V row at fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V (see Headroom).
+- With SENSE_EN low the sensor draws 1.415 uA at ff, 85 C, 1.98 V, and VR_S and VBP_S are held at VDD against the idle mux (see Sensor).
+- IREF at 90 or 110 uA moves the readings out of the training range at ss_hot and ff_cold (crossings), so the tester must hold IREF tighter than the operating tolerance of +-10%. Its tolerance on the tester is not yet stated.
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm. It is systematic, because the benches read through the same load.
 - At ss and -40 C, VCP sits at VSS, so the PMOS cascode bias has no range left there.
 - The noise figure is an estimate from .noise. The mixer is modelled by its switches held on, each into a noiseless 1 kohm.

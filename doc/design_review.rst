@@ -278,6 +278,14 @@ The IP was read as a design review: a clean-clone CI run, the layout and an extr
      - medium
      - The kit-corner dies take five codes, the workers follow the cores the process may use, and the limit is 60 minutes, set from a run under taskset -c 0,1 (README, section Commands).
      - calibration bench's die costs, printed each run
+   * - OUTP_S is a linear function of RFIN_S over 40 dies (R squared 0.984), so one channel adds little.
+     - low
+     - Kept. Without it the gain network's FoM at each code moves within the fit's own scatter (0.331 to 0.522 without, 0.339 to 0.550 with, same dies). What the sensor misses is the capacitor draw, which no DC node of this sensor sees.
+     - datasheet, section Calibration
+   * - The crossing ff, -40 C, 1.98 V with low passives misses the balance row at 1.60 dB.
+     - low
+     - Left open for the redraw of the core's RF nets, which sets the load of COP's bottom plates on OUTP.
+     - signoff/pending, make crossings
    * - The datasheet gave no output load, logic levels or power-down, and said that code n closes taps from 4 - n.
      - medium
      - An integration section and the corrected sentence.
