@@ -141,8 +141,15 @@ Runs outside CI, whose results are committed:
 
 ## Crossing runs
 
-`make crossings` runs trim, top, stability and startup on the extracted core, and headroom, loops, rf_bank and sensor on the schematic, once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, and typical transistors with high and with low passives. The trim bench applies the code that the committed network picks (bias 2 with RF 2 or 3). Over these six, gain is 18.7 to 21.1 dB, NF 2.27 to 3.93 dB, S11 at most -14.2 dB, mu at least 1.180, start-up at most 1.78 us, the phase error at most 8.1 degrees, headroom at least 0.121 V, the loop margin at least 68.8 degrees, the bank's step error at most 0.88%, the sensor's off current at most 0.74 uA and its tracking at most 11.6 mV. Every reading lies in the training range, and the model's gain error is at most 0.09 dB. One own row misses: the amplitude imbalance is 1.60 dB at fast and cold with low passives (RF code 3), against 1.5 dB. It stands in signoff/pending.
+`make crossings` runs trim, top, stability and startup on the extracted core, and headroom, loops, rf_bank and sensor on the schematic, once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, typical transistors with high and with low passives, the kit's fs and sf files at -40 C and at 85 C with 1.62 V, and fast and hot at 1.98 V. The trim bench applies the code that the committed network picks. The same target runs the trim bench alone with IREF at 90 and 110 uA at ss_hot and ff_cold.
+
+In the run at commit 937cdbd, over the eleven crossings, gain is 18.7 to 20.8 dB, NF 2.26 to 3.93 dB, S11 at most -14.2 dB, mu at least 1.177 (1 kHz to 20 GHz), start-up at most 1.78 us, the phase error at most 8.1 degrees, the loop margin at least 68.2 degrees, the bank's step error at most 0.88% (schematic) and 0.76% through the logic, and the sensor's tracking at most 12.8 mV. Every reading lies in the training range, and the model's gain error is at most 0.12 dB. The stability bench at fast and hot with high passives was stopped by the kernel for lack of memory (ngspice holds about 3.6 GB there, and the machine also ran make mismatch and a CI run), and was rerun alone (its figure is in this paragraph, not in doc/crossings.csv). Four own rows miss, and each stands in signoff/pending:
+
+- Headroom is 0.060 V at fs, -40 C and 0.057 V at ff, 85 C, 1.98 V, against 0.1 V (schematic).
+- The sensor draws 1.415 uA with SENSE_EN low at ff, 85 C, 1.98 V, against 1 uA (schematic).
+- The amplitude imbalance is 1.60 dB at fast and cold with low passives, against 1.5 dB (extracted).
+- readings_in_range is 0 at three of the four IREF crossings, where the readings leave the training range by up to 12.6 mV beyond its 1 mV margin (extracted). The RF rows hold at both ends of IREF's tolerance.
 
 ## Not done yet
 
-Every row of the specification is built. The crossing that misses its balance row stands in signoff/pending.
+Every row of the specification is built. The open items stand in signoff/pending: the headroom and the sensor's off current at the two crossings that the schematic configuration now holds, the balance crossing, the IREF crossings' readings, and two of 100 mismatch samples at tt that read outside the training range (make mismatch). A cascode bias that follows one threshold and a sensor power-down that holds no node against the idle mux are the circuit changes that these need, and both change the drawn core.
