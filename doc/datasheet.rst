@@ -359,7 +359,7 @@ The pick keeps out every code that misses the gain or S11 limit or the 4.3 dB NF
 Mismatch and process spread
 ---------------------------
 
-``make mismatch`` runs the trim bench at tt over 100 fixed-seed local mismatch samples on the extracted core (mismatch.csv), each with the code that the committed network picks from its own readings:
+``make mismatch`` runs the trim bench at tt over 100 fixed-seed local mismatch samples on the extracted core (mismatch.csv), each with the code that the committed network picks from its own readings. The run below is at commit 4b2e57b, with the network retrained there.
 
 .. list-table::
    :header-rows: 1
@@ -369,23 +369,23 @@ Mismatch and process spread
      - sigma
      - worst
    * - gain at 1 GHz
-     - 20.29 dB
-     - 0.114 dB
+     - 20.28 dB
+     - 0.105 dB
      - 20.03 dB
    * - NF at 1 GHz
      - 2.97 dB
-     - 0.037 dB
+     - 0.034 dB
      - 3.06 dB
    * - S11, 0.1 to 1 GHz
-     - -20.66 dB
+     - -20.69 dB
      - 0.73 dB
      - -18.45 dB
    * - model gain error at the test condition
-     - 0.092 dB
-     - 0.068 dB
-     - 0.301 dB
+     - 0.093 dB
+     - 0.072 dB
+     - 0.372 dB
 
-Two of the 100 samples (32 and 54) read outside the training range, so the readings_in_range row would fail there. CI runs the first 8 samples, which are in range. The gain's sigma is larger than the 0.089 dB that ``make mismatch`` gave at commit 2f90d3a with the nominal code for every sample, because the pick moves with each sample's readings.
+Two of the 100 samples (32 and 54) read more than 1 mV outside the training range, so the readings_in_range row would fail there, and this stands in signoff/pending. CI runs the first 8 samples, which are in range. The gain's sigma is larger than the 0.089 dB that ``make mismatch`` gave at commit 2f90d3a with the nominal code for every sample, because the pick moves with each sample's readings.
 
 ``make spread`` runs the spread bench on the extracted core (spread.csv). Each die draws its NMOS, PMOS, resistor and capacitor corner parameters from its seed, as a normal distribution cut at three sigma with three sigma at the kit's corners, and adds local mismatch with its own seed. The bench first checks its own machinery:
 

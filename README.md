@@ -143,7 +143,7 @@ Runs outside CI, whose results are committed:
 
 `make crossings` runs trim, top, stability and startup on the extracted core, and headroom, loops, rf_bank and sensor on the schematic, once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, typical transistors with high and with low passives, the kit's fs and sf files at -40 C and at 85 C with 1.62 V, and fast and hot at 1.98 V. The trim bench applies the code that the committed network picks. The same target runs the trim bench alone with IREF at 90 and 110 uA at ss_hot and ff_cold.
 
-In the run at commit 937cdbd, over the eleven crossings, gain is 18.7 to 20.8 dB, NF 2.26 to 3.93 dB, S11 at most -14.2 dB, mu at least 1.177 (1 kHz to 20 GHz), start-up at most 1.78 us, the phase error at most 8.1 degrees, the loop margin at least 68.2 degrees, the bank's step error at most 0.88% (schematic) and 0.76% through the logic, and the sensor's tracking at most 12.8 mV. Every reading lies in the training range, and the model's gain error is at most 0.12 dB. The stability bench at fast and hot with high passives was stopped by the kernel for lack of memory (ngspice holds about 3.6 GB there, and the machine also ran make mismatch and a CI run), and was rerun alone (its figure is in this paragraph, not in doc/crossings.csv). Four own rows miss, and each stands in signoff/pending:
+In the run at commit 4b2e57b, over the eleven crossings, gain is 18.7 to 20.8 dB, NF 2.26 to 3.93 dB, S11 at most -14.2 dB, mu at least 1.177 (1 kHz to 20 GHz), start-up at most 1.78 us, the phase error at most 8.1 degrees, the loop margin at least 68.2 degrees, the bank's step error at most 0.88% (schematic) and 0.76% through the logic, and the sensor's tracking at most 12.8 mV. Every reading lies in the training range, and the model's gain error is at most 0.12 dB. The stability bench at fast and hot with high passives was stopped by the kernel for lack of memory (ngspice holds about 3.6 GB there, and the machine also ran make mismatch and a CI run), and was rerun alone (its figure is in this paragraph, not in doc/crossings.csv). Four own rows miss, and each stands in signoff/pending:
 
 - Headroom is 0.060 V at fs, -40 C and 0.057 V at ff, 85 C, 1.98 V, against 0.1 V (schematic).
 - The sensor draws 1.415 uA with SENSE_EN low at ff, 85 C, 1.98 V, against 1 uA (schematic).
