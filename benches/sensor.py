@@ -11,6 +11,7 @@ CORE_NODES = ((None, "rfin"), ("core", "xcore.outpi"), ("core", "fb"), ("core", 
               (None, "xtop.ibias"), ("core", "xcore.vbg"), ("core", "xcore.vcn"), ("core", "xcore.vcp"), ("reading", None))
 INNER_NODES = (("xsensor.rbias_top", "xcore.vr"),)  # sensor nodes off the mux, probed beside their core nodes
 SENSOR_SUPPLIES = {"VDD": "vsensor", "SENSE_VDD": "vstrings"}  # the sensor's own pin and its resistor strings
+POWER_DOWN_SUPPLIES = {"bias_mirror": "vmirror", "sense_mux": "vmux"}  # every VDD current of these two blocks
 ON_S = 2e-6
 STOP_S = 8e-6
 EDGE_S = 10e-9
@@ -80,12 +81,20 @@ def tracking(corner):
 # POWER-DOWN
 
 def supply_current(corner):
-    """The sensor's supply current, its own pin and its resistor strings, on and then with SENSE_EN low, from one transient."""
+    """The sensor's supply current on, and every current that SENSE_EN low leaves, from one transient.
+
+    On, the sensor's own pin and its resistor strings. Off, the sensor's own pin, every VDD
+    current of the mirror (its header feeds the strings, and MPOFF holds VR_S) and of the mux.
+    """
     text = top.cells_and_top(corner)
     for pin, source in SENSOR_SUPPLIES.items():
         text, _ = netlist.split_net(text, pin, f"{source}_side", subckt="eisel_core", model="replica_sensor")
     text = netlist.inserted_in_subckt(text, "eisel_core", [f"{source} {pin} {source}_side 0"
                                                             for pin, source in SENSOR_SUPPLIES.items()])
+    for model, source in POWER_DOWN_SUPPLIES.items():
+        text, _ = netlist.split_net(text, "VDD", f"{source}_side", subckt="eisel_top", model=model)
+    text = netlist.inserted_in_subckt(text, "eisel_top", [f"{source} VDD {source}_side 0"
+                                                           for source in POWER_DOWN_SUPPLIES.values()])
     cells = corner.folder / "sensor_supply_cells.spice"
     cells.write_text(text)
 
@@ -98,20 +107,25 @@ def supply_current(corner):
     control = [".control"] + [f"alter v{pin.lower()} dc={level:g}" for pin, level in levels.items() if pin != "SENSE_EN"]
     control += [f"tran 10n {STOP_S:g}",
                "let sensor_current = " + " + ".join(f"i(v.{top.PATHS['eisel_core']}.{source})" for source in SENSOR_SUPPLIES.values()),
+               # the header's current is the strings' current, so the off count takes it once, at the mirror
+               f"let off_count = i(v.{top.PATHS['eisel_core']}.vsensor) + "
+               + " + ".join(f"i(v.{top.PATHS['eisel_top']}.{source})" for source in POWER_DOWN_SUPPLIES.values()),
                f"meas tran on_current avg sensor_current from={ON_WINDOW_S[0]:g} to={ON_WINDOW_S[1]:g}",
-               f"meas tran off_current avg sensor_current from={OFF_WINDOW_S[0]:g} to={OFF_WINDOW_S[1]:g}",
+               f"meas tran off_current avg off_count from={OFF_WINDOW_S[0]:g} to={OFF_WINDOW_S[1]:g}",
+               f"meas tran off_sensor avg sensor_current from={OFF_WINDOW_S[0]:g} to={OFF_WINDOW_S[1]:g}",
                ".endc", ".end", ""]
     deck = corner.folder / "supply.spice"
     deck.write_text(text + "\n".join(control))
     log = ngspice.run(deck, corner.folder)
     return (1e3 * ngspice.measured(log, "on_current", *ON_WINDOW_S),
-            1e6 * ngspice.measured(log, "off_current", *OFF_WINDOW_S))
+            1e6 * ngspice.measured(log, "off_current", *OFF_WINDOW_S),
+            1e6 * ngspice.measured(log, "off_sensor", *OFF_WINDOW_S))
 
 
 def main():
     corner = top.corner_from_environment()
     rows, inner_rows, worst_mv, readout_mv = tracking(corner)
-    on_ma, off_ua = supply_current(corner)
+    on_ma, off_ua, off_sensor_ua = supply_current(corner)
 
     print(f"# each sensor node beside its core node at {corner.vdd:g} V and {corner.temp:g} C, nominal codes, with its mux reading")
     for node, sensor, core, reading, difference in rows:
@@ -129,9 +143,11 @@ def main():
     print(f"tracking_mv = {worst_mv:.3f}")
     print("# the mux adds its own error at the corner's supply and temperature; the tester reads at 27 C and 1.8 V")
     print(f"readout_mv = {readout_mv:.3f}")
-    print("# sensor supply current from a transient, SENSE_EN high and then low")
+    print("# sensor supply current from a transient, SENSE_EN high, then every current that SENSE_EN low leaves")
     print(f"on_current_ma = {on_ma:.4f}")
     print(f"off_current_ua = {off_ua:.5f}")
+    print("# the sensor's own pin and strings alone, with SENSE_EN low")
+    print(f"off_sensor_ua = {off_sensor_ua:.5f}")
 
 
 if __name__ == "__main__":

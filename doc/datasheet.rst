@@ -532,13 +532,18 @@ The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the 
      - 1.41
      - 1.48
      - 1.57
-   * - SENSE_EN low, from a transient (uA)
+   * - SENSE_EN low, sensor alone, from a transient (uA)
      - 0.005
      - 0.002
      - 0.020
      - 0.002
+   * - SENSE_EN low, sensor, mirror and mux (uA)
+     - 0.032
+     - 0.003
+     - 0.078
+     - 0.010
 
-The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. It counts the sensor alone, not the mirror's power-down switches or the mux. At the crossing of ff, 85 C and 1.62 V it is 0.74 uA with low and with high passives, and at ff, 85 C and 1.98 V it is 1.415 uA, against the 1 uA of its row (``make crossings``, schematic). MPOFF and the off mux switches of channels 5 and 9 carry more, uncounted. The leak and the count are open and stand in signoff/pending.
+The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. The sensor_off_current row counts every current that SENSE_EN low leaves: the sensor's own pin and every VDD current of the mirror (whose header feeds the resistor strings, and whose MPOFF holds VR_S) and of the mux, each through its own 0 V source. The table's last row is from ``signoff sim signoff/eisel_schematic.toml sensor`` at commit 937cdbd with this count. At ff, 85 C and 1.98 V, a corner of the schematic configuration, the count is 5.51 uA against the 1 uA of its row, 1.415 uA of it in the sensor itself and the rest through MPOFF and the off mux switches of channels 5 and 9. The leak is open and stands in signoff/pending. At the crossing of ff, 85 C and 1.62 V the sensor alone drew 0.74 uA with low and with high passives in the earlier count (``make crossings`` at commit 4b2e57b).
 
 The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corner's process and passives. The trim bench's readings in ``signoff run signoff/eisel.toml`` (extracted core) are:
 
