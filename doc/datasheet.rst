@@ -543,7 +543,7 @@ The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the 
      - 0.078
      - 0.010
 
-The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. The sensor_off_current row counts every current that SENSE_EN low leaves: the sensor's own pin and every VDD current of the mirror (whose header feeds the resistor strings, and whose MPOFF holds VR_S) and of the mux, each through its own 0 V source. The table's last row is from ``signoff sim signoff/eisel_schematic.toml sensor`` at commit 937cdbd with this count. At ff, 85 C and 1.98 V, a corner of the schematic configuration, the count is 5.51 uA against the 1 uA of its row, 1.415 uA of it in the sensor itself and the rest through MPOFF and the off mux switches of channels 5 and 9. The leak is open and stands in signoff/pending. At the crossing of ff, 85 C and 1.62 V the sensor alone drew 0.74 uA with low and with high passives in the earlier count (``make crossings`` at commit 4b2e57b).
+The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. The sensor_off_current row counts every current that SENSE_EN low leaves: the sensor's own pin and every VDD current of the mirror (whose header feeds the resistor strings, and whose MPOFF holds VR_S) and of the mux, each through its own 0 V source. The table's last row is from ``signoff sim signoff/eisel_schematic.toml sensor`` with this count, on the code of commit 62a2ed5. At ff, 85 C and 1.98 V, a corner of the schematic configuration, the count is 5.51 uA against the 1 uA of its row, 1.415 uA of it in the sensor itself and the rest through MPOFF and the off mux switches of channels 5 and 9. The leak is open and stands in signoff/pending. At the crossing of ff, 85 C and 1.62 V the sensor alone drew 0.74 uA with low and with high passives in the earlier count (``make crossings`` at commit 4b2e57b).
 
 The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corner's process and passives. The trim bench's readings in ``signoff run signoff/eisel.toml`` (extracted core) are:
 
