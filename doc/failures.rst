@@ -89,7 +89,7 @@ The first loop-probe runs, at tt on the schematic while the loops bench was writ
 A note from ngspice cut a printed value
 ---------------------------------------
 
-In the headroom bench at ff_cold (`signoff sim signoff/eisel.toml headroom` on the schematic), the log held "vdsat_replica_sensor_xmn2_2 = 6.88Note: Starting dynamic gmin stepping" with the rest of the number two lines later. ngspice buffers its output into a pipe but writes such notes to stderr at once, and the wrapper joined both into one pipe. The bench stopped on the non-number instead of reading 6.88 V. eisel/ngspice.py now captures the two streams apart, and the log holds stdout whole, then stderr.
+In the headroom bench at ff_cold (`signoff sim signoff/eisel_schematic.toml headroom` on the schematic), the log held "vdsat_replica_sensor_xmn2_2 = 6.88Note: Starting dynamic gmin stepping" with the rest of the number two lines later. ngspice buffers its output into a pipe but writes such notes to stderr at once, and the wrapper joined both into one pipe. The bench stopped on the non-number instead of reading 6.88 V. eisel/ngspice.py now captures the two streams apart, and the log holds stdout whole, then stderr.
 
 Output balance at 1 GHz
 -----------------------
@@ -99,7 +99,7 @@ The trim bench now prints the balance of OUTP against OUTN at 1 GHz with the mix
 Headroom at bias codes 0 and 4
 ------------------------------
 
-The headroom bench now runs bias codes 0, 2 and 4 with the sensor on. In `signoff sim signoff/eisel.toml headroom` on the schematic, the smallest margin above saturation is 0.109 V at tt (MN1, code 0), 0.046 V at ss_cold (MPG, code 4, with MP1 at 0.063 V), 0.050 V at ss_hot (MN1, code 0, with MP1C at 0.066 V at code 4) and 0.1004 V at ff_cold (MPBC, code 0). The headroom row asks 0.1 V, so ss_cold and ss_hot miss it. The cascode biases do not track the bias current. Still open, and listed as pending.
+The headroom bench now runs bias codes 0, 2 and 4 with the sensor on. In `signoff sim signoff/eisel_schematic.toml headroom` on the schematic, the smallest margin above saturation is 0.109 V at tt (MN1, code 0), 0.046 V at ss_cold (MPG, code 4, with MP1 at 0.063 V), 0.050 V at ss_hot (MN1, code 0, with MP1C at 0.066 V at code 4) and 0.1004 V at ff_cold (MPBC, code 0). The headroom row asks 0.1 V, so ss_cold and ss_hot miss it. The cascode biases do not track the bias current. Still open, and listed as pending.
 
 Resistor units a micrometre short
 ---------------------------------

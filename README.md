@@ -79,7 +79,18 @@ The first builds everything and signs it off, and the second runs the tests of t
 | signoff/eisel_core.toml | analog | the drawn core alone: DRC, LVS, extraction and its gain row; the planted layout fault |
 | signoff/eisel_schematic.toml | models | the design's own rows whose benches probe inside the core, on the schematic cells; no locked limits |
 
-One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`. The calibration bench simulates 569 dies, which took 711 s on 8 workers (one die at 25 codes takes 27.4 s alone on the extracted core). `.ci/run` took 920 s (15.3 minutes) on a clean clone on 8 cores.
+One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`.
+
+The calibration bench is the longest part of CI. Its cost was measured die by die, and the bench prints it on every run:
+
+| dies | codes each | one die, median, two workers | one die, median, six workers | worker-seconds, six workers |
+|---|---|---|---|---|
+| 60 held-out | 25 | 18.4 s | 19.1 s | 1220 |
+| 500 training and 15 kit-corner | 5 | 7.7 s | 8.2 s | 4281 |
+
+About 5 s of each die is the netlist and the ten operating points of the readout, and each code adds about 0.5 s (two operating points, a 21-point AC sweep and one noise point). The two-worker column is from `taskset -c 0,1 signoff sim signoff/eisel.toml calibration --corner tt` at commit 90cc2d5, which the bench's former 30-minute limit stopped after all 60 held-out dies and 310 training dies, so the whole bench on two cores is projected at about 43 minutes. The six-worker column is from `make model` under `taskset -c 2-7` at commit ac6bab7 (920 s of wall time). The kit-corner dies now take five codes instead of 25, because only the held-out dies are scored at every code, and the bench sizes its pool from the cores that it may use. Its limit in signoff/eisel.toml is 90 minutes, about twice the two-core time, because in CI it shares those cores with the other benches.
+
+CI_TIMES_PLACEHOLDER
 
 Runs outside CI, whose results are committed:
 
