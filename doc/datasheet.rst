@@ -105,7 +105,7 @@ A die whose flag is false, or whose best margin is negative, is reported rather 
 Results
 -------
 
-The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_schematic.toml`` (schematic run) and ``signoff run signoff/eisel_core.toml`` (core run) on this commit. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
+The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_schematic.toml`` (schematic run) and ``signoff run signoff/eisel_core.toml`` (core run), in ``.ci/run`` on a clean clone of commit 070024d. Later commits change only documents. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - extracted, main run, trim bench
    * - gain-prediction FoM, 60 held-out dies at 25 codes
      - at most 0.5
-     - 0.147
+     - 0.151
      -
      - 0.35
      - model on the extracted core, main run, calibration bench
@@ -160,9 +160,9 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - model on the extracted core, main run, calibration bench
    * - largest predicted against simulated gain, held-out dies at their picked codes
      - at most 0.5 dB
-     - 0.316 dB
+     - 0.296 dB
      -
-     - 0.18 dB
+     - 0.20 dB
      - model on the extracted core, main run, calibration bench
    * - whole circuit in transient, gain at 1 GHz
      - at least 13 dB
@@ -202,10 +202,16 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - main run, flow bench (OpenROAD)
    * - worst setup or hold slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate
      - at least 0 ns
-     - 3.70 ns, 4.22 ns
+     - 0.638 ns, 0.223 ns (both hold)
      -
-     - 3.70 ns
+     - 0.223 ns
      - main run, flow bench (OpenROAD)
+   * - routed netlist against its reference, and unknown outputs after reset (own rows)
+     - none
+     - 0, 0
+     -
+     -
+     - main run, flow bench (Icarus on 6_final.v)
    * - IIP3 at 500 MHz (stretch)
      - at least -8 dBm
      - -5.60 dBm
@@ -226,8 +232,8 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - main run, trim bench
    * - model gain error at the test condition with the picked code (own row)
      - at most 0.5 dB
-     - 0.016 dB
-     - 0.136 dB (tt, mismatch sample 4)
+     - 0.039 dB
+     - 0.136 dB (tt, mismatch sample 8)
      - 0.36 dB
      - model and extracted core, main run, trim bench
    * - NF target (own row)
@@ -254,6 +260,12 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - 1.85 (ss_hot)
      - 0.35
      - extracted, main run, top bench
+   * - bank ratio of each RF code to code 2, set through the logic (own row)
+     - at most 2%
+     - 0.23%
+     - 0.83% (ss_hot)
+     - 1.17%
+     - extracted, main run, top bench
    * - mu, 1 kHz to 10 MHz (own row)
      - at least 1
      - 1.195
@@ -269,8 +281,8 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
    * - smallest margin above saturation, codes 0, 2, 4 (own row)
      - at least 0.1 V
      - 0.195 V
-     - 0.112 V (ss_hot)
-     - 0.012 V
+     - 0.112 V (ss_hot), 0.057 V at ff, 85 C, 1.98 V (open)
+     - -0.043 V
      - schematic, schematic run, headroom bench
    * - feedback bank step error at 1 GHz (own row)
      - at most 2%
@@ -278,20 +290,20 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - 1.02% (ss_cold)
      - 0.98%
      - schematic, schematic run, rf_bank bench
-   * - sensor supply current, SENSE_EN low (own row)
+   * - current that SENSE_EN low leaves in the sensor, mirror and mux (own row)
      - at most 1 uA
-     - 0.005 uA
-     - 0.020 uA (ss_hot)
-     - 0.98 uA
+     - 0.032 uA
+     - 0.078 uA (ss_hot), 5.51 uA at ff, 85 C, 1.98 V (open)
+     - -4.51 uA
      - schematic, schematic run, sensor bench
    * - largest sensor node error against its core node (own row)
      - at most 20 mV
      - 9.0 mV
-     - 10.7 mV (ff_cold)
-     - 9.3 mV
+     - 10.7 mV (ff_cold), 12.8 mV at ff, 85 C, 1.98 V
+     - 7.2 mV
      - schematic, schematic run, sensor bench
 
-The network picks code 2 and 2 at the four corners, which the top bench also applies through the logic. The drawn core alone (core_gain row) gives 20.30, 21.63, 19.03 and 21.27 dB at tt, ss_cold, ss_hot and ff_cold with code 2 and 2.
+The network picks code 2 and 2 at tt, ss_hot and ff_cold and code 2 and 1 at ss_cold, and the top bench applies code 2 and 2 through the logic. The trim bench prints how far the readings sit inside the training range widened by its 1 mV margin (range_margin_mv): 19.5 mV at tt, 4.9 mV at ss_cold and 1.0 mV at ss_hot and ff_cold, whose readings are those of kit-corner dies of the training set (main run). The drawn core alone (core_gain row) gives 20.30, 21.63, 19.03 and 21.27 dB at tt, ss_cold, ss_hot and ff_cold with code 2 and 2.
 
 curves.png shows gain, NF and S11 against frequency at the four corners with the picked codes, on the extracted core (``make plots``). NF rises below 300 MHz, to 4.7 dB at 100 MHz at ss_hot. The NF rows are specified at 1 GHz.
 

@@ -18,7 +18,7 @@ The core is a noise-cancelling common-gate, common-source balun. Branch N is a c
 
 ## Results
 
-The figures below come from `signoff run signoff/eisel.toml` on this commit, with the core extracted from its layout and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml`, because their benches probe inside the core. The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample. The model's rows come from the calibration bench at tt on the extracted core.
+The figures below come from `signoff run signoff/eisel.toml` in `.ci/run` on a clean clone of commit 070024d (later commits change only documents), with the core extracted from its layout and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml` in the same run, because their benches probe inside the core. That configuration also holds fs at -40 C and 1.62 V and ff at 85 C and 1.98 V, where two of its rows miss and stand in signoff/pending, so it ends SIGNOFF OPEN. The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample. The model's rows come from the calibration bench at tt on the extracted core.
 
 | row | limit | tt | worst over the corners | source |
 |---|---|---|---|---|
@@ -27,31 +27,33 @@ The figures below come from `signoff run signoff/eisel.toml` on this commit, wit
 | S11, 0.1 to 1 GHz | at most -7 dB | -21.0 dB | -15.1 dB (ff_cold) | extracted, trim bench |
 | power, sensor off | at most 20 mW | 9.61 mW | | extracted, trim bench |
 | gain, NF, S11 over 8 mismatch samples (worst) | as above | 20.12 dB, 3.02 dB, -19.7 dB | | extracted, trim bench |
-| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.147 | | model, calibration bench |
+| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.151 | | model, calibration bench |
 | held-out dies that also pass with the picked code | at least 90% | 100% | | model, calibration bench |
-| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.316 dB | | model, calibration bench |
+| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.296 dB | | model, calibration bench |
 | whole circuit in transient, gain at 1 GHz | at least 13 dB | 20.29 dB | 19.00 dB (ss_hot) | extracted, top bench |
-| stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.198 | 1.179 (ss_hot) | extracted, stability bench |
+| stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.199 | 1.179 (ss_hot) | extracted, stability bench |
 | start-up after a 1 us ramp | at most 5 us | 1.46 us | 2.21 us (ff_cold) | extracted, startup bench |
 | IIP3 at 500 MHz (stretch) | at least -8 dBm | -5.60 dBm | | extracted, iip3 bench |
 | drawn core alone, gain at 1 GHz | at least 13 dB | 20.30 dB | 19.03 dB (ss_hot) | extracted, core bench (`signoff run signoff/eisel_core.toml`) |
 | readings inside the training range (own rows) | 1 at every corner and sample | 1 | 1 | extracted, trim bench |
-| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.016 dB | 0.136 dB (tt, mismatch sample 4) | model and extracted, trim bench |
+| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.039 dB | 0.136 dB (tt, mismatch sample 8) | model and extracted, trim bench |
 | NF target (own row) | at most 4.3 dB | 2.97 dB | 4.00 dB (ss_hot) | extracted, trim bench |
 | output amplitude imbalance at 1 GHz (own row) | at most 1.5 dB | 0.58 dB | 1.09 dB (ss_hot) | extracted, trim bench |
 | output phase error at 1 GHz (own row) | at most 10 degrees | 7.0 degrees | 8.6 degrees (ss_cold) | extracted, trim bench |
 | feedback trim direction through the logic (own row) | span at least 1.5 | 1.86 | 1.85 (ss_hot) | extracted, top bench |
+| feedback bank ratio of each RF code to code 2 through the logic (own row) | at most 2% | 0.23% | 0.83% (ss_hot) | extracted, top bench |
 | stability, mu from 1 kHz to 10 MHz (own row) | at least 1 | 1.195 | 1.176 (ss_hot) | extracted, stability bench |
 | smallest loop phase margin, codes 0, 2, 4 (own row) | at least 45 degrees | 70.9 degrees | 65.8 degrees (ss_hot) | schematic, loops bench |
-| smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.195 V | 0.112 V (ss_hot) | schematic, headroom bench |
+| smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.195 V | 0.057 V (ff, 85 C, 1.98 V), open, and 0.112 V (ss_hot) at the locked corners | schematic, headroom bench |
 | feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
-| sensor current with SENSE_EN low (own row) | at most 1 uA | 0.005 uA | 0.020 uA (ss_hot) | schematic, sensor bench |
-| sensor node against its core node (own row) | at most 20 mV | 9.0 mV | 10.7 mV (ff_cold) | schematic, sensor bench |
+| current that SENSE_EN low leaves in the sensor, mirror and mux (own row) | at most 1 uA | 0.032 uA | 5.51 uA (ff, 85 C, 1.98 V), open, and 0.078 uA (ss_hot) at the locked corners | schematic, sensor bench |
+| sensor node against its core node (own row) | at most 20 mV | 9.0 mV | 12.8 mV (ff, 85 C, 1.98 V) | schematic, sensor bench |
 | eisel_ctrl against its reference, RTL and gate netlist, 2048 vectors (every word of the 11 input bits) | no failure | 0 failures | | logic bench, Icarus |
 | output bits still unknown once the inputs are driven, RTL and gate netlist | none | 0 | | logic bench, Icarus |
 | eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
-| eisel_ctrl worst setup or hold slack at ss_n40C_1v60 Liberty, 5% derate | at least 0 ns | 3.70 ns | | flow bench |
-| eisel_ctrl worst setup or hold slack at ff_n40C_1v95 Liberty, 5% derate | at least 0 ns | 4.22 ns | | flow bench |
+| eisel_ctrl worst setup or hold slack at ss_n40C_1v60 Liberty, 5% derate | at least 0 ns | 0.638 ns (hold) | | flow bench |
+| eisel_ctrl worst setup or hold slack at ff_n40C_1v95 Liberty, 5% derate | at least 0 ns | 0.223 ns (hold) | | flow bench |
+| routed eisel_ctrl (6_final.v) against its reference, and its unknown outputs after reset (own rows) | none | 0, 0 | | flow bench, Icarus |
 
 The drawn core is 365.1 by 458.9 um, with zero DRC errors in Magic's full rules and KLayout's deck and an LVS match (doc/layout.png). The datasheet (doc/datasheet.rst) has the pins, codes, the test procedure, every row with its margin and source, the calibration network's figures, the trim map over 25 codes on the extracted core (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The plots are doc/curves.png (gain, NF and S11 at the four corners), doc/trim_map.png, doc/calibration.png (predicted against simulated gain, pass ratios) and doc/layout.png. The open items stand in signoff/pending, which CI prints.
 
