@@ -92,7 +92,7 @@ The calibration bench is the longest part of CI. Its cost was measured die by di
 
 About 5 s of each die is the netlist and the ten operating points of the readout, and each code adds about 0.5 s (two operating points, a 21-point AC sweep and one noise point). The two-worker column is from `taskset -c 0,1 signoff sim signoff/eisel.toml calibration --corner tt` at commit 90cc2d5, which the bench's former 30-minute limit stopped after all 60 held-out dies and 310 training dies, so the whole bench on two cores is projected at about 43 minutes. The six-worker column is from `make model` under `taskset -c 2-7` at commit ac6bab7 (920 s of wall time). The kit-corner dies now take five codes instead of 25, because only the held-out dies are scored at every code, and the bench sizes its pool from the cores that it may use. Its limit in signoff/eisel.toml is 90 minutes, about twice the two-core time, because in CI it shares those cores with the other benches.
 
-CI_TIMES_PLACEHOLDER
+`.ci/run` on a clean clone with an empty HOME took 3585 s (60 minutes) under `taskset -c 0,1` at commit 4b2e57b, of which the calibration bench took 3282 s (55 minutes) on two workers, and 1331 s (22 minutes) under `taskset -c 2-7` at commit 070024d. The two runs overlapped on disjoint cores. Both ended SIGNOFF PASS for the main and drawn-core configurations and SIGNOFF OPEN for the schematic one, whose misses stand in signoff/pending.
 
 Runs outside CI, whose results are committed:
 
