@@ -14,9 +14,9 @@ PARTS_SHOWN = 12
 
 # SENSOR READOUT AND PICK
 def read_sensor(corner):
-    """The ten sensor voltages through the mux, as a tester reads them at 27 C and 1.8 V."""
+    """The ten sensor voltages through the mux, as a tester reads them at 27 C and 1.8 V with its own IREF."""
     deck = corner.folder / "sensor.spice"
-    deck.write_text(top.circuit(corner, "Eisel sensor readout") + "\n".join([".control"] + session.readout_lines() + [".endc", ".end", ""]))
+    deck.write_text(top.circuit(corner, "Eisel sensor readout", iref_amps=top.TESTER_IREF_AMPS) + "\n".join([".control"] + session.readout_lines() + [".endc", ".end", ""]))
     return session.readings(ngspice.run(deck, corner.folder))
 
 
@@ -69,7 +69,8 @@ def main():
 
     figures, parts = measure_rf(corner, chosen.bias_code, chosen.rf_code)
 
-    print(f"# sensor read at {session.TEST_TEMP} C and {session.TEST_VDD} V, {corner.process} process")
+    print(f"# sensor read at {session.TEST_TEMP} C and {session.TEST_VDD} V, {corner.process} process, "
+          f"IREF {top.TESTER_IREF_AMPS * 1e6:g} uA; the picked code and the RF figures at IREF {top.IREF_AMPS * 1e6:g} uA")
     print("\n".join(bench.figure_lines({f"sense_{node}": volts for node, volts in zip(top.SENSE_NODES, voltages)}, 6)))
     print(f"# code picked by the committed network, smallest margin {chosen.margin:.2f} RMS errors"
           + ("" if chosen.margin >= 0 else ", below a limit"))

@@ -440,16 +440,16 @@ The trim bench lists each device's part of the noise factor at 1 GHz, in units o
 Stability
 ---------
 
-The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, at the nine pairs of bias and RF codes 0, 2 and 4. The self-bias loop sets the smallest phase margin, 65.8 degrees at ss_hot with codes 0 and 0, crossing near 21 MHz. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. On the extracted core at ss_cold (``signoff sim signoff/eisel.toml kick --corner ss_cold``, run once outside CI at commit 8288a1a) the slowest response settles within 1% of its peak in 53.8 ns. The same bench at ss_cold and ff_cold at commit 2f90d3a gave at most 54 ns, with at most two swings above 1%.
+The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, and MPCO's gate for the cascode bias servo of the core and of the sensor, at the nine pairs of bias and RF codes 0, 2 and 4 with the sensor on. In ``signoff sim signoff/eisel_schematic.toml loops`` at the nine corners of the schematic configuration, the sensor's servo sets the smallest phase margin, 56.5 degrees at ss_hot, and the core's servo has at least 62.9 degrees (ss_hot). The branch N loops keep at least 65.7 degrees. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. On the extracted core at ss_cold (``signoff sim signoff/eisel.toml kick --corner ss_cold``, run once outside CI at commit 8288a1a) the slowest response settles within 1% of its peak in 53.8 ns. The same bench at ss_cold and ff_cold at commit 2f90d3a gave at most 54 ns, with at most two swings above 1%.
 
 Sensor
 ------
 
-The replica sensor is a copy of lna_core at the core's finger width and length. Branch N and branch P are a quarter of the core (MP1 24 of 96 fingers, MN2 6 of 24), the VBP, VBG and VCP chains are whole copies, and the VCN chain is half. Its resistors are the core's units in series (RP four, RT eight), so each sensor node sits at the voltage of the core node that it copies. The sensor has no capacitors, RB1, RB2 and RB3 are shorted, and RLN is dropped with CLN. The mirror's sensor leg draws 100 uA, a copy of IREF, from VBP_S through one RT unit (RI), and the sensor runs at that reference whatever the codes.
+The replica sensor is a copy of lna_core at the core's finger width and length. Branch N and branch P are a quarter of the core (MP1 24 of 96 fingers, MN2 6 of 24), the VBP, VBG and VCP chains are whole copies, and the VCN chain is half. Its resistors are the core's units in series (RP four, RT eight), so each sensor node sits at the voltage of the core node that it copies. The sensor holds none of the core's signal capacitors, RB1, RB2 and RB3 are shorted, and RLN is dropped with CLN. Its one capacitor, CDP_S (1 pF on VCP_S), sets the dominant pole of its copy of the cascode bias servo, as CDP does in the core. The mirror's sensor leg draws 100 uA, a copy of IREF, from VBP_S through one RT unit (RI), and the sensor runs at that reference whatever the codes.
 
 VR_S is the bottom of RI, so VBP_S - VR_S is IREF's copy times one RT unit, about 100 mV. It gives the network the sheet resistance of res_high_po with the error of the mirror's L 4 um leg and of one unit's mismatch. The first sensor read VR_S at the top of RBIAS, whose current came through MPG (one 5 um finger at L 0.15 um), so the reading mixed the resistor with that device's draw and mismatch (see the design failures, section Model gain error at a mismatch sample). That node (rbias_top) is now off the mux.
 
-With SENSE_EN low the mirror opens the sensor leg and the header and ground switch of the sensor's resistor strings (MPHEAD and MSGND), and MPOFF holds VR_S, and through RI also VBP_S, at VDD to cut off the sensor's PMOS devices. The idle mux grounds SENSE_OUT, so VR_S and VBP_S are held high against the off PMOS switches of channels 9 and 5, which leak. This is an open fault (see Known limits).
+With SENSE_EN low the mirror opens the sensor leg and the header and ground switch of the sensor's strings (MPHEAD and MSGND), and MPOFF holds VR_S, and through RI also VBP_S, at VDD to cut off the sensor's PMOS devices. The sensor's MPCO takes its source from the header, so the sensor's cascode bias stops with it. The idle mux grounds SENSE_OUT, so VR_S and VBP_S are held at VDD against the off switches of channels 9 and 5. Their PMOS devices are drawn at L 0.2 um and the header at L 0.25 um, where the kit's devices leak nanoamps rather than microamps at ff and 85 C.
 
 The sensor bench (benches/sensor.py) selects each channel in turn, so the node carries the mux and the tester load (1 Mohm, 10 pF), and compares it with its core node at the corner's own supply and temperature, with nominal codes. The table gives sensor / core from the sensor bench in ``signoff run signoff/eisel_schematic.toml`` (schematic with estimated wire loads).
 
@@ -534,28 +534,78 @@ The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the 
 .. list-table::
    :header-rows: 1
 
-   * - sensor supply current, same run
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - SENSE_EN high (mA)
-     - 1.51
-     - 1.41
-     - 1.48
-     - 1.57
-   * - SENSE_EN low, sensor alone, from a transient (uA)
-     - 0.005
+   * - corner
+     - SENSE_EN high (mA)
+     - SENSE_EN low, counted (uA)
+     - sensor's VDD pin (uA)
+     - strings, through the header (uA)
+     - MPOFF (uA)
+     - mux VDD (uA)
+   * - tt
+     - 1.81
+     - 0.004
      - 0.002
-     - 0.020
-     - 0.002
-   * - SENSE_EN low, sensor, mirror and mux (uA)
-     - 0.032
+     - 0.000
+     - 0.000
+     - 0.001
+   * - ss_cold
+     - 1.65
      - 0.003
-     - 0.078
-     - 0.010
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.001
+   * - ss_hot
+     - 1.79
+     - 0.011
+     - 0.008
+     - 0.001
+     - 0.001
+     - 0.001
+   * - ff_cold
+     - 1.87
+     - 0.004
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.002
+   * - fs_cold
+     - 1.68
+     - 0.003
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.001
+   * - fs_hot
+     - 1.73
+     - 0.246
+     - 0.237
+     - 0.005
+     - 0.005
+     - -0.000
+   * - sf_cold
+     - 1.70
+     - 0.002
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.001
+   * - sf_hot
+     - 1.75
+     - 0.018
+     - 0.014
+     - 0.001
+     - 0.002
+     - 0.001
+   * - ff_hot_hv
+     - 1.96
+     - 0.382
+     - 0.379
+     - 0.007
+     - 0.007
+     - -0.010
 
-The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin and in its header line. The sensor_off_current row counts every current that SENSE_EN low leaves: the sensor's own pin and every VDD current of the mirror (whose header feeds the resistor strings, and whose MPOFF holds VR_S) and of the mux, each through its own 0 V source. The table's last row is from ``signoff sim signoff/eisel_schematic.toml sensor`` with this count, on the code of commit 62a2ed5. At ff, 85 C and 1.98 V, a corner of the schematic configuration, the count is 5.51 uA against the 1 uA of its row, 1.415 uA of it in the sensor itself and the rest through MPOFF and the off mux switches of channels 5 and 9. The leak is open and stands in signoff/pending. At the crossing of ff, 85 C and 1.62 V the sensor alone drew 0.74 uA with low and with high passives in the earlier count (``make crossings`` at commit 4b2e57b).
+The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin, in its header line, in MPOFF's drain and in the VDD pins of the mirror and the mux. The sensor_off_current row counts the sensor's own pin and every VDD current of the mirror (whose header feeds the strings, and whose MPOFF holds VR_S) and of the mux. The table is from ``signoff sim signoff/eisel_schematic.toml sensor`` on the schematic at the nine corners of the schematic configuration, and the row's limit is 1 uA. At ff, 85 C and 1.98 V, 0.379 uA of the 0.382 uA is the sensor's own pin. An operating point there gives 0.08 uA (MP1_S and MPG_S), so most of the figure is MP1_S's leakage still charging P1_S and OUTN_S in the last 2 us. A small negative mux current is current that flows back out of the mux's VDD pin. Before the power-down was mended the count was 5.51 uA at that corner (design failures, section Sensor current with SENSE_EN low).
 
 The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corner's process and passives. The trim bench's readings in ``signoff run signoff/eisel.toml`` (extracted core) are:
 
@@ -636,57 +686,58 @@ Headroom
 
 The cascode gates follow the conditions that set the room they need:
 
-- VCP is two PMOS diodes (MPD1, MPD2) below VDD, over a 92 kohm return (RCS), with RCP in series above them. MNK copies the VBG branch into RCP, so VCP falls by about 15 mV a bias code. The two VSG track the PMOS threshold and the supply, and VCP reaches VSS at ss and -40 C without a sink transistor.
+- VCP comes from a servo. RCT and RCF divide VDD, so vct sits a fixed share of the supply below VDD. MPCL copies MPB's current density from IBIAS, and MNCD and MNCE compare that current with MPC's, so the loop runs MPC at MPCL's current and holds VCP one PMOS threshold and MPC's overdrive below vct. MPCO drives VCP against RCS, a resistor sink that needs no room of its own. VDD - VCP is then the divider's drop plus one threshold plus an overdrive that grows with the bias code, as MP1C's saturation voltage does. CDP sets the servo's dominant pole.
 - VCN is MND over RN, fed from VDD through RNF. n1 follows the supply and not the code, and sits at 0.25 to 0.40 V.
 - MP1C and MPBC run at two thirds of the density of MP1 and MPB, which lowers their VSG and gives MP1 its room at 1.62 V.
 - MNB is a dense diode (1 x 1 um at 50 uA), so VBG sits at VGS(MN2) plus RFIN and leaves MPG its room.
 
-The headroom bench (schematic) takes abs(vds) - abs(vdsat) of every transistor of lna_core and replica_sensor at bias codes 0, 2 and 4, with RF code 2 and the sensor on. The smallest margins in ``signoff run signoff/eisel_schematic.toml`` are:
+The headroom bench (schematic) takes abs(vds) - abs(vdsat) of every transistor of lna_core and replica_sensor, the generator's own devices among them, at bias codes 0, 2 and 4, with RF code 2 and the sensor on. Every device of the generator sits in lna_core (or its copy in replica_sensor), and its sink is the resistor RCS. The schematic configuration runs it at the four locked corners and at the kit's skewed process files and fast and hot at 1.98 V. The smallest margins, from ``signoff sim signoff/eisel_schematic.toml headroom`` on the schematic with estimated wire loads, are:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - condition
      - smallest margin
      - device and bias code
    * - tt
-     - 0.195 V
-     - MPBC, code 0
+     - 1.8 V, 27 C
+     - 0.204 V
+     - MP1, code 4
    * - ss_cold
-     - 0.135 V
+     - 1.62 V, -40 C, high R and C
+     - 0.137 V
      - MP1C, code 4
    * - ss_hot
+     - 1.62 V, 85 C, low R and C
      - 0.112 V
-     - MP1C, code 4
-   * - ff_cold
-     - 0.154 V
-     - MPBC, code 0
-
-The kit's skewed process files and fast and hot at 1.98 V break the row. In the crossing runs (``make crossings``, schematic) the smallest margins are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - crossing
-     - smallest margin
-     - device and bias code
-   * - fs, -40 C, 1.62 V
-     - 0.060 V
-     - MP1C, code 4
-   * - fs, 85 C, 1.62 V
-     - 0.106 V
      - MP1, code 4
-   * - sf, -40 C, 1.62 V
+   * - ff_cold
+     - 1.98 V, -40 C, high R and C
+     - 0.279 V
+     - MN1C, code 0
+   * - fs_cold
+     - fs, 1.62 V, -40 C
+     - 0.108 V
+     - MP1C, code 4
+   * - fs_hot
+     - fs, 1.62 V, 85 C
+     - 0.114 V
+     - MPG, code 4
+   * - sf_cold
+     - sf, 1.62 V, -40 C
      - 0.168 V
      - MN1, code 4
-   * - sf, 85 C, 1.62 V
-     - 0.140 V
-     - MN1, code 4
-   * - ff, 85 C, 1.98 V
-     - 0.057 V
+   * - sf_hot
+     - sf, 1.62 V, 85 C
+     - 0.136 V
+     - MP1, code 4
+   * - ff_hot_hv
+     - ff, 1.98 V, 85 C
+     - 0.130 V
      - MPBC, code 0
 
-The two misses are open. VCP sits two PMOS diode drops below its top, and those diodes carry only 0.4 to 7 uA, so VDD - VCP follows twice the PMOS threshold. At fs and -40 C VCP must rise by at least 40 mV while at fs and 85 C it may rise by no more than 6 mV, and no sizing of the present generator met both (design failures, section Cascode bias at the skewed corners). Both corners stand in the schematic configuration, and the row stands in signoff/pending. The other crossings hold at 0.106 V or more. Note that VCP reaches VSS at ss_cold (4 mV), so the PMOS cascode bias has no range left there, and the sensor's VCP_S reads 0 V for such a die.
+The sensor's smallest margin is 0.143 V (MPBC_S at ff, 85 C, 1.98 V). The row's limit is 0.1 V. The earlier generator (two PMOS diodes under RCP) gave 0.060 V at fs, -40 C and 0.057 V at ff, 85 C, 1.98 V (design failures, section Cascode bias at the skewed corners).
 
 Drawn core
 ----------
@@ -744,13 +795,11 @@ Known limits
 
 - The kit-corner dies in the training set carry no local mismatch, so a die at an ss or ff corner with mismatch can read outside the training range. In one run of the trim bench with eight mismatch samples at each of the four corners (``signoff sim signoff/eisel.toml trim --corner tt,ss_cold,ss_hot,ff_cold``, outside CI), 15 of the 24 samples at ss_cold, ss_hot and ff_cold were flagged, and none of the 8 at tt. The pick still returned a code for each, and the largest model gain error over the 32 samples was 0.30 dB.
 - Over 100 mismatch samples at tt (``make mismatch``), 2 read outside the training range. The range is the extremes of 509 training dies, so a new die falls outside it in one reading with a chance of about 2 in 510, and in one of ten readings in about 4 dies of 100.
-- The sensor has no capacitors, so the capacitor draw is invisible to the network.
+- The sensor holds no copy of the core's signal capacitors, so the capacitor draw is invisible to the network.
 - At the test condition every held-out die passes at every code, so pick_pass_pct is 100% and the pass ratios do not tell the pick from no trim. The corners that matter for the pick are covered by the trim map's guard band instead.
 - Ten codes with low bias are kept out of the pick, because their NF at ss_hot is within 0.15 dB of the 4.3 dB NF target or above it, although they meet the specification's 5 dB.
 - At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is above the 1.5 dB of its own row (``make crossings``). It is left for the redraw of the core's RF nets, which sets it.
-- Headroom misses its 0.1 V row at fs, -40 C, 1.62 V and at ff, 85 C, 1.98 V (see Headroom).
-- With SENSE_EN low the sensor draws 1.415 uA at ff, 85 C, 1.98 V, and VR_S and VBP_S are held at VDD against the idle mux (see Sensor).
 - IREF at 90 or 110 uA moves the readings out of the training range at ss_hot and ff_cold (crossings), so the tester must hold IREF tighter than the operating tolerance of +-10%. Its tolerance on the tester is not yet stated.
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm. It is systematic, because the benches read through the same load.
-- At ss and -40 C, VCP sits at VSS, so the PMOS cascode bias has no range left there.
+- At ss and at sf with -40 C, VCP sits 27 and 7 mV above VSS, where MPCO is nearly off and RCS holds it, so the cascode bias has no range left below it there. The headroom row still holds at those corners (0.137 and 0.168 V).
 - The noise figure is an estimate from .noise. The mixer is modelled by its switches held on, each into a noiseless 1 kohm.

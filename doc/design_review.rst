@@ -276,7 +276,7 @@ The IP was read as a design review: a clean-clone CI run, the layout and an extr
      - pytest range cases; range_margin_mv printed by the trim bench at every corner
    * - The calibration bench needed about 47 minutes on two cores against its own 30-minute limit.
      - medium
-     - The kit-corner dies take five codes, the workers follow the cores the process may use, and the limit is 60 minutes, set from a run under taskset -c 0,1 (README, section Commands).
+     - The kit-corner dies take five codes, the workers follow the cores the process may use, and the limit in signoff/eisel.toml is 90 minutes, about twice the time of a run under taskset -c 0,1 (README, section Commands).
      - calibration bench's die costs, printed each run
    * - OUTP_S is a linear function of RFIN_S over 40 dies (R squared 0.984), so one channel adds little.
      - low
@@ -355,3 +355,61 @@ We applied 73 one-line changes, one at a time, to a scratch copy of the worktree
      - 1
 
 The equivalent change drops the finite check of the two-tone record, which scipy's cubic spline makes anyway (it refuses a time or value that is not finite). The survivor takes the spread bench's mean and sigma of NF and S11 from the gain. The spread bench has no row and no stand-in test, so it stays listed. The whole pytest run holds 436 cases and took 8.4 s.
+
+Review of the circuit repairs
+-----------------------------
+
+The review of the plan to mend the circuit forced vcp from a source at the skewed corners, read the benches for what they probe, and applied 40 one-line changes of kinds that our own list did not hold to the measurement code. 35 of those were caught, 1 was equivalent and 4 survived. The table holds what it found and what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - VDD - vcp followed two weak-inversion PMOS thresholds, so MP1C had 0.060 V at fs, -40 C, 1.62 V (code 4) and MPBC 0.057 V at ff, 85 C, 1.98 V (code 0), against 0.1 V. A sink transistor at vcp would take most of the 0.09 to 0.245 V window at fs and -40 C.
+     - high
+     - A servo holds a replica PMOS (MPC) at MPB's current density one threshold and its overdrive below a divider tap, and MPCO drives vcp against a resistor sink (RCS). The sensor holds the same devices. Six attempts are in the design failures (section Cascode bias at the skewed corners). The row now holds at 0.108 V or more at nine corners.
+     - headroom row at nine corners in the schematic configuration
+   * - fs_hot, sf_cold and sf_hot ran only under make crossings, whose misses do not fail, and fs_hot had limited both earlier attempts.
+     - medium
+     - The three corners joined benches/crossings_held_corners.toml, so the schematic configuration judges every row at nine corners in CI.
+     - signoff/eisel_schematic.toml
+   * - The headroom bench probes lna_core and replica_sensor only, so a generator device in bias_mirror would pass unseen.
+     - medium
+     - Every device of the new generator sits in lna_core and its copy in replica_sensor, and its sink is a resistor. The bench prints the margin of each of them (MPC, MNCD, MNCE, MPCL, MPCO).
+     - headroom bench
+   * - The new servo's copy in the sensor had no decoupling, and its loop showed 20.4 degrees of phase margin at 213 MHz at tt.
+     - high
+     - CDP_S (1 pF on VCP_S). The loops bench splits both servos at MPCO's gate with the sensor on, and the smallest margin of either is 56.5 degrees (ss_hot).
+     - loop_margin row, loops bench
+   * - With SENSE_EN low, 5.51 uA flowed at ff, 85 C, 1.98 V, and the new generator first raised it to 7.64 uA, because the sensor's MPCO drove its nodes from VDD. The rest leaked through MPOFF into the idle mux's PMOS switches and through the header.
+     - medium
+     - MPCO in the sensor takes its source from the header, the mux PMOS is W 96, L 0.2 um (NMOS W 26 um, to keep the reading at -40 C) and the header W 320, L 0.25 um. At most 0.382 uA at nine corners, and the sensor bench prints the current by path.
+     - sensor_off_current row at nine corners
+   * - The review's premise that LVS does not compare resistor sizes, so that a resized RCS would pass with the old length, was tried. LVS merges series units and allows 1% on the summed length, and compares no body terminal. RCS drawn at 35 um failed LVS, while RCS at 30.2 um, and RB2 drawn as three 40 um units against one of 120 um, passed it.
+     - medium
+     - The layout script draws every new device at its netlist size. A resistor_sizes row in signoff/eisel_core.toml counts every extracted unit by model, width, length and body net against the schematic, and its planted fault draws RCS at 30.2 um. The LVS limit stands in signoff/pending as a tool row.
+     - resistor_sizes row and its fault; tests/test_resistors.py
+   * - smallest_margin keyed on value instead of counted_deg would read a gain margin of 160.7 degrees at ss_hot, and both known answers order the margins the same way by either field.
+     - medium
+     - A known answer with a loop that never reaches 0 dB (counted as 160 degrees by its 3.1 dB gain margin) beside one with a 64 degree phase margin.
+     - tests/test_loops.py
+   * - The session's AC grid at 10 points a decade could only read S11 better, and no test held the grid.
+     - low
+     - A stand-in deck with a narrow S11 peak on a 20-a-decade point that the 10-a-decade grid skips.
+     - tests/test_session.py
+   * - The trim bench's power average from 0 s and the iip3 record from 3 ns passed, because no stand-in had a start-up transient.
+     - low
+     - Stand-ins whose supply current and gain start far from their settled values.
+     - tests/test_benches.py
+   * - The design review gave the calibration bench's limit as 60 minutes against the 90 in signoff/eisel.toml. The README did not say that sign-off runs neither the antenna nor the density rules on the drawn core, nor that the extraction is capacitance only.
+     - low
+     - Both corrected.
+     - this document, the README
+   * - The README's first command stopped at pip on a Debian system Python ("externally-managed-environment"), and requirements.txt pinned no version.
+     - medium
+     - The README's two commands and .ci/run install into .venv in the checkout, from a requirements.txt that pins the versions that CI ran.
+     - .ci/run on a clean clone

@@ -262,7 +262,30 @@ The cause is the cascode bias. vcp sits two diode drops (MPD1 and MPD2) below vc
 1. Sizing within the present generator was swept on copies of the schematic netlist at the nine corners (the four locked ones, fs and sf at -40 C and 85 C, and ff at 85 C and 1.98 V). RCS at 46, 30 and 20 um lowered the worst margin to -0.017, -0.064 and -0.109 V. MPD2 at 20 or 80 um gave 0.030 and 0.068 V, RCP at 5 or 15 um 0.043 and -0.008 V. MPD1 at 20 or 40 um with MPD2 at 80 or 160 um and RCP at 10 or 16 um gave at best 0.067 V (MPD1 40 um, MPD2 80 um, RCP 16 um), with fs at -40 C and 85 C still below 0.1 V.
 2. MPD1's gate was tied to vcp, so that the two diodes act as one device of twice the length with one threshold, and RCP was lengthened (30 to 60 um) to make up the lost drop. MPD1 then runs in triode by design, which the row counts as a miss (0.009 V at best with RCP at 30 um), so this was not kept.
 
-No change was kept. A cascode bias that follows one threshold and the main devices' saturation voltage (a single diode at a current density set from IBIAS, in the usual low-voltage cascode form) is the next step, and it changes the drawn core and the sensor. The two corners stand in the schematic configuration, and the misses stand in signoff/pending.
+No sizing of that generator was kept, so the generator itself was replaced. A review of the plan forced vcp from a source at the two corners on the schematic. At fs, -40 C, 1.62 V and code 4, MP1C reaches 0.1 V only with vcp above about 0.09 V, and MP1 falls to 0.1 V at about 0.245 V. At ff, 85 C, 1.98 V, code 0 (MPBC) asks for vcp at or above 0.733 V, and code 4 (MPB) at or below 0.774 V. A transistor that sinks the generator's current at vcp has vcp across it, and the NMOS saturation voltages there are 0.059 to 0.126 V, so such a sink takes most of the window. Each attempt below was run on copies of the schematic netlist at the nine corners, with the headroom row's smallest margin as the figure.
+
+3. One PMOS diode at a current set from IBIAS, in the usual low-voltage cascode form, with RCP, MNK and RCS kept: 0.016 V at best.
+4. The same diode with an NMOS sink and a resistor divider: 0.012 V at best, because the sink runs out of headroom at vcp.
+5. A servo that holds a replica PMOS at IBIAS's current density. With an NMOS follower at its output, MPC itself fell out of saturation (0.007 V). With a PMOS output and an offset scaled by the bias code, 0.066 V. With an ideal constant offset in place of the divider, 0.104 V, which bounds this form.
+6. The servo with a PMOS output and a fixed offset from a divider, which was kept. RCT and RCF set vct a fixed share of VDD below the supply. MPCL copies MPB's current density from IBIAS into vce, and MNCD and MNCE compare it with MPC's current, so the loop sets MPC's current to MPCL's and vcp one PMOS threshold and MPC's overdrive below vct. MPCO drives vcp against RCS, a resistor sink that needs no headroom. VDD - vcp is then the divider's drop plus one threshold plus an overdrive that scales with the bias code, as MP1C's saturation voltage does. The replica sensor holds the same devices fed from SENSE_VDD and SENSE_GND.
+
+With the last generator, ``signoff sim signoff/eisel_schematic.toml headroom`` meets the row at all nine corners. The smallest margin is 0.108 V (MP1C at fs, -40 C, 1.62 V, code 4), and ff at 85 C and 1.98 V gives 0.130 V (MPBC, code 0). The vcn chain (RNF, MND, RN) was checked the same way and kept, because MN1C's margin is at least 0.183 V, MN1's at least 0.120 V and MND's at least 0.645 V at every corner, in the core and the sensor. The servo's loop is in the loops bench, split at MPCO's gate (see the next section).
+
+Cascode bias servo in the sensor without decoupling
+---------------------------------------------------
+
+The loops bench was given the cascode bias servo of the core and of the sensor, each split at MPCO's gate. The core's servo has 62.9 degrees at worst (ss_hot), because CDP sets its dominant pole at vcp. The sensor's copy had no capacitor and showed 20.4 degrees at 213 MHz at tt, so a step on SENSE_EN or a kick from the mux could ring on VCP_S. CDP_S (a 1 pF MIM capacitor from VCP_S to VSS) was added, and the sensor's servo now has at least 56.5 degrees at the nine corners (ss_hot), with the loop_margin row met.
+
+Sensor current with SENSE_EN low
+--------------------------------
+
+The sensor_off_current row (at most 1 uA) missed at ff, 85 C, 1.98 V with 5.51 uA, and the new cascode bias first made it worse (7.64 uA at ff, 85 C, 1.98 V and 2.28 uA at fs, 85 C, 1.62 V). The sensor bench now prints the off current by path (the sensor's VDD pin, its strings through SENSE_VDD, MPOFF's drain, the mux's VDD and the mirror's VDD, which holds MPOFF and the header). An operating point with SENSE_EN low showed where it flows. PMOS devices at L 0.15 um leak 52 nA per um with 1.98 V across them at ff and 85 C, against 2.6 pA per um at L 0.25 um and 0.13 nA per um at L 0.2 um (single devices at W 1 um on the kit's ff models).
+
+1. The sensor's MPCO had its source on VDD, and with SENSE_EN low its gate (vce) fell to 0.75 V, so it drove VCP_S and, through RCS, the floating SENSE_GND and every string in the sensor. MPCO's source was moved to SENSE_VDD, so it stops with the header. ff, 85 C, 1.98 V: 5.19 uA (sensor 0.45, strings 0.65, MPOFF 4.09 uA).
+2. MPOFF holds VR_S and VBP_S at VDD, and the PMOS of mux channels 5 and 9 leaked about 2 uA each into the idle switch, which grounds SENSE_OUT. The mux PMOS went from L 0.15 to 0.25 um: 0.93 uA (sensor 0.35, strings 0.58, MPOFF 0.003 uA). That raised the mux's reading error at -40 C (22.0 to 28.1 mV at ss_cold, 15.5 to 33.1 mV at sf_cold), so the PMOS settled at W 96, L 0.2 um and the NMOS went from W 20 to 26 um, which gives 22.8 and 15.5 mV.
+3. The header MPHEAD (W 200, L 0.15 um) leaked 0.58 uA into the strings. It went to W 320, L 0.25 um: 0.137 uA, and 0.382 uA once CDP_S was added.
+
+At the nine corners the row now reads at most 0.382 uA (ff, 85 C, 1.98 V), of which 0.379 uA is the sensor's VDD pin. An operating point at that corner gives 0.08 uA (MP1_S and MPG_S). The rest is MP1_S's leakage still charging P1_S and OUTN_S in the last 2 us of the transient. sensor_tracking stays met (at most 15.4 mV).
 
 A frequency that is not a number read as a sweep point
 ------------------------------------------------------
@@ -273,3 +296,8 @@ Readings on the edge of the training range
 ------------------------------------------
 
 The range flag compared each reading with its training range and no more. The corner dies were training dies themselves, so the readings at the four corners lay 0.02 to 0.34 uV inside the range, and any change to the circuit could fail the readings_in_range row without any loss of accuracy. A reading may now lie up to 1 mV outside its range (RANGE_MARGIN_V in the model), and the trim bench prints the distance to that widened range as range_margin_mv. The margin is small because the network extrapolates steeply: 10 mV beyond the range moves the predicted gain by 3 to 3.5 dB, against about 0.7 dB inside it.
+
+Operating points twice as slow with the new cascode bias
+--------------------------------------------------------
+
+After the cascode bias servo and the sensor's power-down were built, one held-out die of the calibration bench (25 codes) took 58 s in ngspice alone on one core, against 26 s for the same die deck on the circuit before them. Every operating point of the die (ten readings, then one each for the AC and noise runs of every code) failed direct Newton from the zero start after its 100 iterations and then converged by dynamic gmin stepping, in 52 of its 60 operating points against 9 before. Swapping single blocks back showed no single cause (the new core alone, or the new mirror alone, each brought the gmin stepping back). Every deck made by eisel.top.circuit now holds ``.option noopiter``, so ngspice starts with gmin stepping. The readings are unchanged to the last printed digit and the die takes 40 s.

@@ -47,6 +47,26 @@ def supply_power_mw(supply_current, vdd, iref_volts):
     return power
 
 
+def microamps(amps):
+    """A current in uA; what is not a finite number is refused."""
+    amps = float(amps)
+    if not math.isfinite(amps):
+        raise ValueError("the current is not finite")
+    return 1e6 * amps
+
+
+def milliamps(amps):
+    return 1e-3 * microamps(amps)
+
+
+def tracking_mv(sensor_volts, core_volts):
+    """How far a sensor node sits from the core node that it copies, in mV."""
+    sensor_volts, core_volts = float(sensor_volts), float(core_volts)
+    if not (math.isfinite(sensor_volts) and math.isfinite(core_volts)):
+        raise ValueError("the node voltages must be finite")
+    return 1e3 * abs(sensor_volts - core_volts)
+
+
 def trim_figures(corner, ac, spectrum):
     """Gain, NF, S11 and output balance of the bench circuit from its AC and noise plots."""
     frequency = np.real(ac.scale)

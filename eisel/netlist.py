@@ -92,6 +92,16 @@ def split_net(text, net, new_net, *, subckt=None, model=None, touching=()):
     return "\n".join(lines), instance
 
 
+def metered(text, net, source, **where):
+    """text with a 0 V source named source put between net and one instance's pin on it.
+
+    where chooses the instance as in split_net. The source's + side is on net, so ngspice's
+    i(source) is the current that flows from net into that pin.
+    """
+    text, instance = split_net(text, net, f"{source}_side", **where)
+    return inserted_in_subckt(text, instance.subckt, [f"{source} {net} {source}_side 0"]), instance
+
+
 def inserted_in_subckt(text, subckt, new_lines):
     """text with new_lines added at the end of the one .subckt subckt."""
     lines = text.split("\n")

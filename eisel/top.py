@@ -12,8 +12,10 @@ SOURCE = "vs"
 SOURCE_RESISTOR = "rsrc"
 SOURCE_EMF = 2.0  # AC magnitude of vs, so the available voltage is 1
 SOURCE_LINE = f"{SOURCE} src 0 dc 0 ac {SOURCE_EMF:g}"
-# a corner with params = {iref = ...} sets the reference current, 100 uA otherwise
+# a corner with params = {iref = ...} sets the operating reference current, and
+# params = {tester_iref = ...} the tester's while it reads the sensor; 100 uA otherwise
 IREF_AMPS = float(os.environ.get("SIGNOFF_IREF", "100e-6"))
+TESTER_IREF_AMPS = float(os.environ.get("SIGNOFF_TESTER_IREF", "100e-6"))
 PATHS = {"eisel_top": "xtop", "eisel_core": "xtop.xdrawn", "lna_core": "xtop.xdrawn.xcore",
          "rf_bank": "xtop.xdrawn.xbank", "replica_sensor": "xtop.xdrawn.xsensor"}
 SENSE_NODES = ("rfin_s", "outp_s", "outn_s", "n1_s", "p1_s", "vbp_s", "vbg_s", "vcn_s", "vcp_s", "vr_s")
@@ -77,10 +79,11 @@ def cells_and_top(corner):
     return corner.netlist.read_text() + "\n" + (ROOT / "spice/eisel_top.spice").read_text()
 
 
-def circuit(corner, title, mixer_load=True, tester_load=True, source=True, netlist=None):
+def circuit(corner, title, mixer_load=True, tester_load=True, source=True, netlist=None, iref_amps=None):
     """eisel_top with its bench: supply, reference current, code pins, 50 ohm source and the mixer.
 
     netlist, where given, is an edited copy of cells_and_top() that stands in for both.
+    iref_amps, where given, replaces the operating reference current IREF_AMPS.
     The same text must open every session that simulates one die, because the mismatch
     draw follows the order of the devices.
     """
@@ -94,11 +97,15 @@ def circuit(corner, title, mixer_load=True, tester_load=True, source=True, netli
     ]
     if not netlist:
         lines.append(f".include {ROOT / 'spice/eisel_top.spice'}")
+    # Newton from the zero start fails on the cascode bias servo and the header, and the
+    # gmin stepping that follows finds the same point, so it is taken at once: half the iterations
     lines += [
+        "",
+        ".option noopiter",
         "",
         "* SUPPLY AND REFERENCE",
         "vsup vdd 0 {vdd}",
-        f"iref 0 iref {IREF_AMPS:g}",
+        f"iref 0 iref {IREF_AMPS if iref_amps is None else iref_amps:g}",
         "",
         "* STATIC PINS THROUGH 1 KOHM",
     ]

@@ -4,38 +4,41 @@
 # dummies at both ends; its fingers are the outer and the cascode counts.
 # Stack nets: outer source, outer gate, middle, cascode gate, drain.
 # MOS nets: drain, gate, source, body.
-set gate_length 0.15
 set dummy_fingers 2
 
-# name kind finger_width fingers nets
+# name kind finger_width length fingers nets
 set transistors {
-    {MP1      pstack 5 {96 144} {VDD gp p1 vcp fb}}
-    {MN1      nstack 4 {96 96}  {VSS gn n1 vcn fb}}
-    {MN2      nfet   1 24 {outpi gg RFIN VSS}}
-    {MSW0     nfet   5  5 {tap0 SHORT3 RFIN VSS}}
-    {MSW1     nfet   5  5 {tap1 SHORT2 RFIN VSS}}
-    {MSW2     nfet   5  5 {tap2 SHORT1 RFIN VSS}}
-    {MSW3     nfet   5  5 {tap3 SHORT0 RFIN VSS}}
-    {MSW4     nfet   5  5 {tap4 VDD RFIN VSS}}
-    {MPB      pfet   5  2 {pb IBIAS VDD VDD}}
-    {MPBC     pfet   5  3 {IBIAS vcp pb VDD}}
-    {MPD1     pfet   5  1 {xp xp vcp_top VDD}}
-    {MPD2     pfet   5  8 {vcp vcp xp VDD}}
-    {MPG      pfet   5  1 {vbg IBIAS VDD VDD}}
-    {MND      nfet   4  2 {vcn vcn yn VSS}}
-    {MNK      nfet   1  1 {vcp_top vbg yk VSS}}
-    {MNB      nfet   1  1 {vbg vbg vr VSS}}
-    {MP1_S    pstack 5 {24 36}  {VDD VBP_S P1_S VCP_S OUTN_S}}
-    {MN1_S    nstack 4 {24 24}  {VSS OUTN_S N1_S VCN_S OUTN_S}}
-    {MN2_S    nfet   1  6 {OUTP_S VBG_S RFIN_S VSS}}
-    {MPB_S    pfet   5  2 {pb_s VBP_S VDD VDD}}
-    {MPBC_S   pfet   5  3 {VBP_S VCP_S pb_s VDD}}
-    {MPD1_S   pfet   5  1 {xp_s xp_s vcp_top_s VDD}}
-    {MPD2_S   pfet   5  8 {VCP_S VCP_S xp_s VDD}}
-    {MPG_S    pfet   5  1 {VBG_S VBP_S VDD VDD}}
-    {MND_S    nfet   4  1 {VCN_S VCN_S yn_s VSS}}
-    {MNK_S    nfet   1  1 {vcp_top_s VBG_S yk_s VSS}}
-    {MNB_S    nfet   1  1 {VBG_S VBG_S rbias_top_s VSS}}
+    {MP1      pstack 5   0.15 {96 144} {VDD gp p1 vcp fb}}
+    {MN1      nstack 4   0.15 {96 96}  {VSS gn n1 vcn fb}}
+    {MN2      nfet   1   0.15 24 {outpi gg RFIN VSS}}
+    {MSW0     nfet   5   0.15  5 {tap0 SHORT3 RFIN VSS}}
+    {MSW1     nfet   5   0.15  5 {tap1 SHORT2 RFIN VSS}}
+    {MSW2     nfet   5   0.15  5 {tap2 SHORT1 RFIN VSS}}
+    {MSW3     nfet   5   0.15  5 {tap3 SHORT0 RFIN VSS}}
+    {MSW4     nfet   5   0.15  5 {tap4 VDD RFIN VSS}}
+    {MPB      pfet   5   0.15  2 {pb IBIAS VDD VDD}}
+    {MPBC     pfet   5   0.15  3 {IBIAS vcp pb VDD}}
+    {MPC      pfet   1.5 0.15  1 {vcd vcp vct VDD}}
+    {MPCL     pfet   1   0.15  1 {vce IBIAS VDD VDD}}
+    {MPCO     pfet   2.5 0.5   1 {vcp vce VDD VDD}}
+    {MPG      pfet   5   0.15  1 {vbg IBIAS VDD VDD}}
+    {MND      nfet   4   0.15  2 {vcn vcn yn VSS}}
+    {MNCD     nfet   5   0.25  4 {vcd vcd VSS VSS}}
+    {MNCE     nfet   5   0.25  4 {vce vcd VSS VSS}}
+    {MNB      nfet   1   0.15  1 {vbg vbg vr VSS}}
+    {MP1_S    pstack 5   0.15 {24 36}  {VDD VBP_S P1_S VCP_S OUTN_S}}
+    {MN1_S    nstack 4   0.15 {24 24}  {VSS OUTN_S N1_S VCN_S OUTN_S}}
+    {MN2_S    nfet   1   0.15  6 {OUTP_S VBG_S RFIN_S VSS}}
+    {MPB_S    pfet   5   0.15  2 {pb_s VBP_S VDD VDD}}
+    {MPBC_S   pfet   5   0.15  3 {VBP_S VCP_S pb_s VDD}}
+    {MPC_S    pfet   1.5 0.15  1 {vcd_s VCP_S vct_s VDD}}
+    {MPCL_S   pfet   1   0.15  1 {vce_s VBP_S VDD VDD}}
+    {MPCO_S   pfet   2.5 0.5   1 {VCP_S vce_s SENSE_VDD VDD}}
+    {MPG_S    pfet   5   0.15  1 {VBG_S VBP_S VDD VDD}}
+    {MND_S    nfet   4   0.15  1 {VCN_S VCN_S yn_s VSS}}
+    {MNCD_S   nfet   5   0.25  4 {vcd_s vcd_s VSS VSS}}
+    {MNCE_S   nfet   5   0.25  4 {vce_s vcd_s VSS VSS}}
+    {MNB_S    nfet   1   0.15  1 {VBG_S VBG_S rbias_top_s VSS}}
 }
 
 # Units are equal and in series, joined alternately at their heads. The first
@@ -43,17 +46,17 @@ set transistors {
 # name width length units nets
 set resistors {
     {RB1      0p35 10     1 {gn fb}}
-    {RB2      0p35 120    3 {gp IBIAS}}
-    {RB3      0p35 120    3 {vbg gg}}
+    {RB2      0p35 120    1 {gp IBIAS}}
+    {RB3      0p35 120    1 {gg vbg}}
     {RLN1     5p73 2.8    1 {ln fb}}
     {RLN2     5p73 2.8    1 {ln fb}}
     {RP       1p41 3.2    1 {VDD outpi}}
     {RT       2p85 15.04  2 {VSS RFIN}}
     {RNF      1p41 29     1 {vcn VDD}}
     {RN       1p41 17     1 {VSS yn}}
-    {RCP      1p41 10     1 {vcp_top VDD}}
-    {RK       2p85 15.04  2 {VSS yk}}
-    {RCS      0p35 92     3 {VSS vcp}}
+    {RCT      1p41 4      1 {vct VDD}}
+    {RCF      1p41 18     1 {VSS vct}}
+    {RCS      0p35 30     1 {VSS vcp}}
     {RBIAS    2p85 15.04  2 {VSS vr}}
     {RDUMMY1  5p73 1.93   1 {VSS VSS}}
     {RBANK1   5p73 1.93   1 {bank b1}}
@@ -71,9 +74,9 @@ set resistors {
     {RT_S     2p85 60.16  8 {VSS RFIN_S}}
     {RNF_S    1p41 58     2 {SENSE_VDD VCN_S}}
     {RN_S     1p41 34     2 {SENSE_GND yn_s}}
-    {RCP_S    1p41 10     1 {vcp_top_s SENSE_VDD}}
-    {RK_S     2p85 15.04  2 {VSS yk_s}}
-    {RCS_S    0p35 92     3 {SENSE_GND VCP_S}}
+    {RCT_S    1p41 4      1 {vct_s SENSE_VDD}}
+    {RCF_S    1p41 18     1 {SENSE_GND vct_s}}
+    {RCS_S    0p35 30     1 {SENSE_GND VCP_S}}
     {RBIAS_S  2p85 15.04  2 {VSS rbias_top_s}}
     {RI_S     2p85 7.52   1 {VR_S VBP_S}}
 }
@@ -92,6 +95,7 @@ set capacitors {
     {CLNB  30    30     4 2 {ln VSS}}
     {CDN   31.5  31.5   1 1 {vcn VSS}}
     {CDP   31.5  31.5   1 1 {vcp VSS}}
+    {CDP_S 22    22     1 1 {VCP_S VSS}}
     {CDB   31.5  31.5   1 1 {VDD IBIAS}}
     {CDG   31.5  31.5   1 1 {vbg VSS}}
 }
@@ -109,18 +113,18 @@ set ports {VDD VSS RFIN OUTP OUTN IBIAS SHORT0 SHORT1 SHORT2 SHORT3
 # OUTN above it, gn, ln and RFIN below it, gp and the bank above branch P.
 set rows {
     {top up {{CLNA side right} {C1 side left} CLNB}}
-    {top up {{CON side right} RLN1 RLN2 RB1 {MN1 down {VSS gn vcn}} RB3 {C3 side right}
+    {top up {{CON side right} RLN1 RLN2 RB1 {MN1 down {VSS gn vcn}} {C3 side right}
         {MN2 down {RFIN VSS}} RP {COP side left}}}
     {bottom down {{MP1 up {VDD gp vcp} both {fb} center MN1}}}
     {bottom down {{CFB side right} {RDUMMY1 down *} {RBANK1 down *} {RBANK2 down *}
         {RBANK3 down *} {RBANK4 down *} {RBANK5 down *} {RBANK6 down *} {RSEG0 down *}
         {RSEG1 down *} {RSEG2 down *} {RSEG3 down *} {RDUMMY2 down *}
-        MSW0 MSW1 MSW2 MSW3 MSW4 RT {RB2 up {IBIAS}} {C2 side left}}}
-    {bottom down {MND MNK MNB MNB_S MNK_S MND_S MN2_S MN1_S}}
-    {bottom down {MPB MPBC MPD1 MPD2 MPG MPG_S MPD2_S MPD1_S MPBC_S MPB_S MP1_S}}
-    {bottom down {RT_S RBIAS_S RI_S RK_S RK RBIAS RCS RCS_S}}
-    {bottom down {RNF RNF_S RN RN_S RCP RCP_S RP_S}}
-    {bottom down {CDN CDP CDB CDG}}
+        MSW0 MSW1 MSW2 MSW3 MSW4 RT {RB2 up {IBIAS}} RB3 {C2 side left}}}
+    {bottom down {MND MNCD MNCE MNB MNB_S MNCE_S MNCD_S MND_S MN2_S MN1_S}}
+    {bottom down {MPB MPBC MPC MPCL MPCO MPG MPG_S MPCO_S MPCL_S MPC_S MPBC_S MPB_S MP1_S}}
+    {bottom down {RT_S RBIAS_S RI_S RBIAS RCT RCF RCS RCS_S RCF_S RCT_S}}
+    {bottom down {RNF RNF_S RN RN_S RP_S}}
+    {bottom down {CDN CDP CDP_S CDB CDG}}
 }
 
 # SPACINGS
@@ -195,14 +199,14 @@ proc lookup {name} {
 }
 
 proc generator {kind entry} {
-    global gate_length dummy_fingers
+    global dummy_fingers
     switch $kind {
         mos {
-            lassign $entry name type finger fingers
+            lassign $entry name type finger length fingers
             set device [string index $type 0]fet_01v8
             set parameters [sky130::sky130_fd_pr__${device}_defaults]
             dict set parameters w $finger
-            dict set parameters l $gate_length
+            dict set parameters l $length
             if {[string match *stack $type]} {
                 set total [expr {[llength [stack_pattern {*}$fingers]] + 2 * $dummy_fingers}]
             } else {
@@ -381,16 +385,14 @@ proc pin {net x y way layer} {
 }
 
 # TRANSISTORS
-# At this gate length the generator puts the gate contacts of alternate fingers
-# below and above the diffusion. Gate A fingers join on metal 1 bars outside
-# the contacts, and gate B fingers (the cascode of a stack) on metal 2 bars over
-# them. Sources and drains join on metal 2 straps across the diffusion.
+# Below a gate length of 0.26 um the generator puts the gate contacts of
+# alternate fingers below and above the diffusion, and a single finger gets
+# both. Gate A fingers join on metal 1 bars outside the contacts, and gate B
+# fingers (the cascode of a stack) on metal 2 bars over them. Sources and
+# drains join on metal 2 straps across the diffusion.
 proc draw_mos {entry x y directions} {
-    global gate_length dummy_fingers expected
-    lassign $entry name kind finger fingers nets
-    if {$gate_length != 0.15} {
-        error "the finger pitch below is the generator's at a gate length of 0.15 um"
-    }
+    global dummy_fingers expected
+    lassign $entry name kind finger length fingers nets
     if {[string match *stack $kind]} {
         lassign $nets outer gate_a middle gate_b drain
         set body $outer
@@ -405,7 +407,13 @@ proc draw_mos {entry x y directions} {
     }
     set active [llength $pattern]
     set total [expr {$active + 2 * $dummies}]
-    set pitch [expr {$total == 1 ? 0.44 : 0.48}]  ;# the generator's, wider with more than one finger
+    if {$total > 1 && $length >= 0.26} {
+        error "$name: at a gate length of $length um the generator puts every gate contact on both sides"
+    }
+
+    # With several fingers the generator stretches gates shorter than its
+    # min_effl of 0.185 um, which is 0.19 um on the grid.
+    set pitch [expr {($total == 1 ? $length : max($length, 0.19)) + 0.29}]
 
     lassign [generator mos $entry] device parameters
     lassign [generate $device $name $x $y $parameters] cx cy left bottom right

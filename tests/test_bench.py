@@ -133,6 +133,37 @@ def test_supply_power_refuses_what_is_not_a_number(current, vdd, iref_volts):
         bench.supply_power_mw(current, vdd, iref_volts)
 
 
+def test_currents_in_microamps_and_milliamps_keep_their_sign():
+    # a source that delivers current reads negative in ngspice, and so does its figure
+    assert bench.microamps(5.51e-6) == pytest.approx(5.51, rel=1e-12)
+    assert bench.microamps(-3.2e-8) == pytest.approx(-0.032, rel=1e-12)
+    assert bench.milliamps(5.3e-3) == pytest.approx(5.3, rel=1e-12)
+    assert bench.milliamps(-150e-6) == pytest.approx(-0.15, rel=1e-12)
+    assert bench.microamps(np.float64(0.0)) == 0.0
+    assert type(bench.milliamps(np.float64(1e-3))) is float
+
+
+@pytest.mark.parametrize("amps", [np.nan, np.inf, -np.inf])
+def test_currents_refuse_what_is_not_a_number(amps):
+    with pytest.raises(ValueError, match="not finite"):
+        bench.microamps(amps)
+    with pytest.raises(ValueError, match="not finite"):
+        bench.milliamps(amps)
+
+
+def test_tracking_is_the_distance_between_the_nodes_in_mv():
+    assert bench.tracking_mv(0.3512, 0.3422) == pytest.approx(9.0, abs=1e-9)
+    assert bench.tracking_mv(0.3422, 0.3512) == pytest.approx(9.0, abs=1e-9)
+    assert bench.tracking_mv(-0.0128, 0.0) == pytest.approx(12.8, abs=1e-9)
+    assert bench.tracking_mv(np.float64(0.8), 0.8) == 0.0
+
+
+@pytest.mark.parametrize("sensor, core", [(np.nan, 0.3), (0.3, np.nan), (np.inf, 0.3), (0.3, -np.inf)])
+def test_tracking_refuses_a_node_voltage_that_is_not_a_number(sensor, core):
+    with pytest.raises(ValueError, match="finite"):
+        bench.tracking_mv(sensor, core)
+
+
 def test_noise_parts_are_in_units_of_the_source():
     parts = bench.noise_parts(noise_plot(2e-18, 6e-18))
     assert parts == pytest.approx({"xtop.xcore.xmn1": 3.0, top.SOURCE_RESISTOR: 1.0})

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import CASES
 from eisel import loops, model, ngspice, rf, stability, top
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,6 +117,16 @@ def test_iip3_bench_reads_the_iip3_of_a_cubic(corner_folder, monkeypatch, capsys
     iip3_amplitude = np.sqrt(4 / 3 * abs(a1 / a3))
     assert figures["iip3_dbm"] == pytest.approx(10 * np.log10(iip3_amplitude**2 / 100 / 1e-3), abs=0.05)
     assert figures["fundamental_mv"] == pytest.approx(1e3 * a1 * rf.source_emf(-25.0) / 2, rel=0.01)
+
+
+def test_iip3_bench_records_after_the_gain_has_settled(corner_folder, monkeypatch, capsys):
+    # ngspice itself runs the stand-in in place of the bench circuit; a record from 3 ns would read about 2 dB low
+    stand_in = (CASES / "iip3_start_up.spice").read_text()
+    monkeypatch.setattr(top, "circuit", lambda corner, title, **options: stand_in)
+    figures = run_bench("iip3", ngspice.run, monkeypatch, capsys)
+    iip3_amplitude = np.sqrt(4 / 3 * 10 / 20)
+    assert figures["iip3_dbm"] == pytest.approx(10 * np.log10(iip3_amplitude**2 / 100 / 1e-3), abs=0.1)
+    assert figures["fundamental_mv"] == pytest.approx(1e3 * 10 * rf.source_emf(-25.0) / 2, rel=0.01)
 
 
 # START-UP
@@ -254,14 +265,33 @@ def test_trim_bench_takes_power_at_the_corner_supply(corner_folder, monkeypatch)
     assert parts["xtop.xcore.xmn1"] == pytest.approx(0.66, rel=1e-9)
 
 
+def test_trim_bench_averages_the_supply_after_start_up(corner_folder, monkeypatch):
+    import trim
+
+    # ngspice runs the stand-in in place of the bench circuit
+    stand_in = (CASES / "trim_start_up.spice").read_text()
+    monkeypatch.setattr(top, "circuit", lambda corner, title, **options: stand_in)
+    figures, _ = trim.measure_rf(top.corner_from_environment(), 2, 2)
+    # 5 mA from 1.62 V and 0.7 V at the reference; the start-up current would add about 2 mW to an average from 0
+    assert figures["power_mw"] == pytest.approx(5.0 * 1.62 + 1e3 * 0.7 * top.IREF_AMPS, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(9 * 2 * 75 / 125), abs=1e-6)
+
+
 # LOOPS
 LOOP_CELLS = """.subckt lna_core vdd vss rfin outp outn fb gg gn
 xc3 gg fb stand_in_cap
 xrb1 gn fb stand_in_res
+xmpco vcp vce vdd vdd stand_in_pfet
+xmnce vce vcd vss vss stand_in_nfet
+.ends
+.subckt replica_sensor vdd vss vcp_s
+xmpco vcp_s vce vdd vdd stand_in_pfet
+xmnce vce vcd vss vss stand_in_nfet
 .ends
 .subckt eisel_core vdd vss rfin outp outn fb
 xcore vdd vss rfin outp outn fb gg gn lna_core
 xbank fb rfin rf_bank
+xsensor vdd vss vcp_s replica_sensor
 .ends
 """
 
@@ -274,7 +304,8 @@ def loop_gain(name, bias, rf_code, frequency):
         high = 1e8 / (1 + 0.5 * bias + 0.1 * rf_code)
         return 0.3 * size * np.exp(1j * np.radians(140)) * (1j * frequency / 1e5) / (1 + 1j * frequency / 1e5) \
             / (1 + 1j * frequency / high)
-    gain, corners = {"bank": (8.0, (1e5, 3e7)), "selfbias": (40.0, (1e5, 1e7, 3e7))}[name]
+    gain, corners = {"bank": (8.0, (1e5, 3e7)), "selfbias": (40.0, (1e5, 1e7, 3e7)),
+                     "cascode": (20.0, (1e6, 4e7)), "cascode_sensor": (20.0, (3e6, 1e8, 3e8))}[name]
     return gain * size * np.prod([1 / (1 + 1j * frequency / corner) for corner in corners], axis=0)
 
 
@@ -287,7 +318,7 @@ def test_loops_bench_pairs_each_loop_and_code_with_its_runs(corner_folder, monke
                   for kind in ("vprobe", "iprobe") if f".{kind}_" in name]
         assert len(active) == 1
         (source, kind), = active
-        name = source.rsplit("_", 1)[1]
+        name = source.split(f".{kind}_", 1)[1]
         path = source[2:].rsplit(".", 1)[0]
         t = loop_gain(name, stand_in.code("bias_code"), stand_in.code("rf_code"), frequency)
         # with no current through the series source in the current run, the voltage run alone gives T
@@ -298,7 +329,8 @@ def test_loops_bench_pairs_each_loop_and_code_with_its_runs(corner_folder, monke
     figures = run_bench("loops", StandIn({"ac": ac}), monkeypatch, capsys)
     frequency = sweep(40, 1e3, 2e10)
     found = {(name, bias, rf_code): loops.margin(frequency, loop_gain(name, bias, rf_code, frequency))
-             for name in ("boost", "bank", "selfbias") for bias in (0, 2, 4) for rf_code in (0, 2, 4)}
+             for name in ("boost", "bank", "selfbias", "cascode", "cascode_sensor")
+             for bias in (0, 2, 4) for rf_code in (0, 2, 4)}
     (name, bias, rf_code), smallest = loops.smallest_margin(found)
     assert (figures["phase_margin_min_bias_code"], figures["phase_margin_min_rf_code"]) == (bias, rf_code)
     assert figures["phase_margin_min_deg"] == pytest.approx(smallest.counted_deg, abs=0.01)

@@ -6,11 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def reference_current(value):
-    environment = {key: item for key, item in os.environ.items() if key != "SIGNOFF_IREF"}
+def reference_current(value, name="SIGNOFF_IREF", figure="IREF_AMPS"):
+    environment = {key: item for key, item in os.environ.items() if key not in ("SIGNOFF_IREF", "SIGNOFF_TESTER_IREF")}
     if value is not None:
-        environment["SIGNOFF_IREF"] = value
-    return subprocess.run([sys.executable, "-c", "from eisel import top; print(top.IREF_AMPS)"],
+        environment[name] = value
+    return subprocess.run([sys.executable, "-c", f"from eisel import top; print(top.{figure})"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -25,3 +25,13 @@ def test_iref_defaults_to_100_ua():
 
 def test_garbled_iref_fails():
     assert reference_current("ninety").returncode != 0
+
+
+def test_tester_iref_is_apart_from_operating_iref():
+    assert float(reference_current("9.7e-05", "SIGNOFF_TESTER_IREF", "TESTER_IREF_AMPS").stdout) == 97e-6
+    assert float(reference_current("9.7e-05", "SIGNOFF_TESTER_IREF", "IREF_AMPS").stdout) == 100e-6
+    assert float(reference_current("9e-05", "SIGNOFF_IREF", "TESTER_IREF_AMPS").stdout) == 100e-6
+
+
+def test_garbled_tester_iref_fails():
+    assert reference_current("ninety", "SIGNOFF_TESTER_IREF", "TESTER_IREF_AMPS").returncode != 0

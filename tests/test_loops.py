@@ -181,6 +181,29 @@ def test_smallest_margin_in_any_order(order):
     assert key == "b" and found.counted_deg == 40.0
 
 
+def test_smallest_margin_ranks_a_loop_below_0_db_by_its_counted_degrees():
+    # the two loops below 0 dB hold 3.1 and 14 dB, fewer than the self-bias loop's 64 degrees,
+    # but they count as 160 and 180 degrees, so the self-bias loop is the smallest
+    selfbias = lambda f: 30 * poles(1e5, 5e6)(f)
+    responses = {("selfbias", 4, 0): selfbias(FREQUENCY),
+                 ("boost", 0, 4): 0.7 * np.exp(1j * np.radians(20)) * poles(1e6)(FREQUENCY),
+                 ("bank", 2, 2): 0.2 * poles(1e6)(FREQUENCY)}
+    margins = {run: loops.margin(FREQUENCY, gain) for run, gain in responses.items()}
+    boost, bank, crossing = margins["boost", 0, 4], margins["bank", 2, 2], margins["selfbias", 4, 0]
+    assert (boost.kind, bank.kind, crossing.kind) == ("gain", "gain", "phase")
+    assert boost.value == pytest.approx(-20 * np.log10(0.7), abs=0.01) and boost.counted_deg == pytest.approx(160.0, abs=0.1)
+    assert bank.value == pytest.approx(-20 * np.log10(0.2), abs=0.01) and bank.counted_deg == 180.0
+    assert crossing.value == pytest.approx(exact_margin(selfbias, 1e5, 1e9), abs=0.1)
+    assert boost.value < bank.value < crossing.value < boost.counted_deg
+
+    key, found = loops.smallest_margin(margins)
+    assert key == ("selfbias", 4, 0) and found is crossing
+    smallest, figures = loops.margin_figures(margins)
+    assert smallest == "selfbias"
+    assert figures["phase_margin_min_deg"] == pytest.approx(crossing.value, abs=1e-9)
+    assert (figures["phase_margin_min_bias_code"], figures["phase_margin_min_rf_code"]) == (4, 0)
+
+
 def test_smallest_margin_rejects_nan_and_nothing():
     with pytest.raises(ValueError):
         loops.smallest_margin({"a": loops.Margin("phase", np.nan, 1e7, np.nan), "b": loops.Margin("phase", 60, 1e7, 60)})

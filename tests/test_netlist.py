@@ -1,7 +1,8 @@
 import pytest
 
 from conftest import CASES
-from eisel.netlist import NetlistError, inserted_in_subckt, instances, split_net, transistors
+from eisel.netlist import NetlistError, inserted_in_subckt, instances, metered, split_net, transistors
+from eisel.ngspice import printed, run
 
 TEXT = (CASES / "split_netlist.spice").read_text()
 
@@ -61,6 +62,48 @@ def test_lines_go_into_the_named_subcircuit():
         inserted_in_subckt(TEXT, "absent", ["x"])
     with pytest.raises(NetlistError):
         inserted_in_subckt(TEXT + TEXT, "top", ["x"])
+
+
+# CURRENT METER
+def test_meter_sits_between_the_net_and_one_pin():
+    text, instance = metered(TEXT, "fb", "vmeter", subckt="core", touching=("gg",))
+    assert instance.name == "xc3" and instance.subckt == "core"
+    assert line_of(text, "XC3").split()[1:3] == ["vmeter_side", "gg"]
+    lines = text.split("\n")
+    at = lines.index("vmeter fb vmeter_side 0")
+    assert lines[at + 1] == ".ends" and lines[at - 1] == "Cwire_FB FB VSS 9e-15"
+    # every other pin on fb stays on the net
+    assert line_of(text, "XRB1").split()[1:4] == ["gn", "FB", "VSS"]
+    assert len(lines) == len(TEXT.split("\n"))
+
+
+def test_meter_goes_into_the_subcircuit_of_the_instance():
+    text, instance = metered(TEXT, "fb", "vbank", model="bank")
+    assert instance.subckt == "top"
+    lines = text.split("\n")
+    assert lines[lines.index("vbank fb vbank_side 0") - 1].startswith("xbank vbank_side RFIN")
+
+
+@pytest.mark.parametrize("where", [{"subckt": "core", "touching": ("ln",)}, {"model": "tie"}, {"subckt": "absent"}])
+def test_meter_fails_unless_exactly_one_connection_fits(where):
+    with pytest.raises(NetlistError):
+        metered(TEXT, "fb", "vmeter", **where)
+
+
+def test_metered_current_flows_from_the_net_into_the_pin(tmp_path):
+    # 1 mA flows from vdd into the 1 kohm load, and 0.5 mA flows out of the 2 kohm load into vss
+    text = (CASES / "metered_cell.spice").read_text()
+    text, _ = metered(text, "vdd", "vsupply", subckt="cell", model="load_1k")
+    text, _ = metered(text, "vss", "vreturn", subckt="cell", model="load_2k")
+    control = [".control", "op", "let into_low_ma = 1000 * i(v.xcell.vsupply)",
+               "let into_high_return_ma = 1000 * i(v.xcell.vreturn)", "let supply_ma = 1000 * i(vdd)",
+               "print into_low_ma into_high_return_ma supply_ma", ".endc", ".end", ""]
+    deck = tmp_path / "metered.spice"
+    deck.write_text(text + "\n".join(control))
+    log = run(deck, tmp_path)
+    assert printed(log, "into_low_ma") == pytest.approx(1.0, rel=1e-9)
+    assert printed(log, "into_high_return_ma") == pytest.approx(-0.5, rel=1e-9)
+    assert printed(log, "supply_ma") == pytest.approx(-1.5, rel=1e-9)
 
 
 # TRANSISTORS

@@ -101,6 +101,16 @@ def test_code_lines_set_the_pins_of_each_code_in_order(high):
     assert f"alter vrf_code1 dc={high:g}" in lines[7] and "alter vsense_en dc=0" in lines[7]
 
 
+# S11 OVER THE BAND
+def test_worst_s11_is_found_at_a_narrow_dip_in_the_match(tmp_path):
+    # The trap pulls the input to 27.3 ohm at 354.8 MHz, a point of a 20-a-decade sweep from
+    # 100 MHz that a 10-a-decade sweep skips. 12% either side it is back near 60 ohm (-20.2 dB).
+    simulated(tmp_path, "session_s11_peak.spice", session.code_lines([(2, 2)]))
+    figures = session.code_figures(corner_at(tmp_path), [(2, 2)])
+    z_in = 60 * 50 / (60 + 50)
+    assert figures[2, 2]["s11_db"] == pytest.approx(20 * np.log10((50 - z_in) / (50 + z_in)), abs=0.01)
+
+
 # TESTER READOUT
 @pytest.fixture(scope="module")
 def readout_log(tmp_path_factory):

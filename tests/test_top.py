@@ -46,6 +46,12 @@ def test_circuit_source_and_loads(corner):
     assert str(corner.netlist) in includes(text)
 
 
+def test_circuit_takes_the_testers_iref(corner):
+    lines = top.circuit(corner, "bench", iref_amps=97e-6).split("\n")
+    assert "iref 0 iref 9.7e-05" in lines
+    assert sum(line.startswith("iref ") for line in lines) == 1
+
+
 def test_circuit_with_an_edited_netlist(corner, tmp_path):
     edited = tmp_path / "edited.spice"
     text = top.circuit(corner, "bench", netlist=edited, source=False, mixer_load=False)

@@ -118,9 +118,9 @@ C {devices/lab_pin.sym} 3220 -30 0 1 {name=l65 lab=sense_off}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l66 lab=SENSE_EN}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MPHEAD L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MPHEAD L=0.25 W=320 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -330 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 3580 -300 0 0 {name=l70 lab=sense_off}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l71 lab=SENSE_VDD}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l72 lab=VDD}
-T {40 x 5 um: supply of the sensor's resistor strings, under 2 mV at 150 uA; open with SENSE_EN low so that no sensor node is held high against the idle mux} 3660 -360 0 0 0.2 0.2 {}
+T {64 x 5 um at L 0.25: supply of the sensor's strings and cascode bias, under 2 mV at 150 uA; L 0.15 leaked 0.6 uA with SENSE_EN low at ff and 85 C} 3660 -360 0 0 0.2 0.2 {}

@@ -137,44 +137,6 @@ C {devices/lab_pin.sym} 400 1570 2 0 {name=l72 lab=yn}
 C {devices/lab_pin.sym} 400 1630 2 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l74 lab=VSS}
 T {4.2k: n1 near 0.34 V at 1.8 V, 0.27 V at 1.62 V} 440 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 700 0 0 {name=RCP L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 670 2 0 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 800 730 2 0 {name=l76 lab=vcp_top}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l77 lab=VSS}
-T {2.6k: carries MNK's copy of the VBG branch, so VCP falls as the code rises} 840 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MNK L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 770 2 0 {name=l78 lab=vcp_top}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l79 lab=vbg}
-C {devices/lab_pin.sym} 1120 830 2 0 {name=l80 lab=yk}
-C {devices/lab_pin.sym} 1120 800 2 0 {name=l81 lab=VSS}
-T {copy of MNB} 1160 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1100 1100 0 0 {name=RK1 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 1070 2 0 {name=l82 lab=yk}
-C {devices/lab_pin.sym} 1100 1130 2 0 {name=l83 lab=rk_mid}
-C {devices/lab_pin.sym} 1080 1100 0 0 {name=l84 lab=VSS}
-T {RK: copy of RBIAS, two RT units} 1140 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1200 1100 0 0 {name=RK2 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1070 2 0 {name=l85 lab=rk_mid}
-C {devices/lab_pin.sym} 1200 1130 2 0 {name=l86 lab=VSS}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l87 lab=VSS}
-T {RT unit} 1240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPD1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 970 2 0 {name=l88 lab=vcp_top}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l89 lab=xp}
-C {devices/lab_pin.sym} 820 1030 2 0 {name=l90 lab=xp}
-C {devices/lab_pin.sym} 820 1000 2 0 {name=l91 lab=VDD}
-T {1 x 5 um diode} 860 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPD2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1270 2 0 {name=l92 lab=xp}
-C {devices/lab_pin.sym} 780 1300 0 0 {name=l93 lab=vcp}
-C {devices/lab_pin.sym} 820 1330 2 0 {name=l94 lab=vcp}
-C {devices/lab_pin.sym} 820 1300 2 0 {name=l95 lab=VDD}
-T {8 x 5 um diode: two VSG below VDD track the PMOS threshold} 860 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RCS L=92 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1570 2 0 {name=l96 lab=vcp}
-C {devices/lab_pin.sym} 800 1630 2 0 {name=l97 lab=VSS}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l98 lab=VSS}
-T {92k: a few uA, VCP may reach VSS at ss and -40 C without a sink transistor} 840 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MPG L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 2 0 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l100 lab=IBIAS}
@@ -213,3 +175,48 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1700 0 0 {name=CDG model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 2800 1670 2 0 {name=l119 lab=vbg}
 C {devices/lab_pin.sym} 2800 1730 2 0 {name=l120 lab=VSS}
 T {2 pF} 2840 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 700 0 0 {name=RCT L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 670 2 0 {name=l600 lab=VDD}
+C {devices/lab_pin.sym} 800 730 2 0 {name=l601 lab=vct}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l602 lab=VSS}
+T {1k: with RCF sets MP1's room above saturation, about 0.3 V at every code} 840 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 1000 0 0 {name=RCF L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 970 2 0 {name=l603 lab=vct}
+C {devices/lab_pin.sym} 800 1030 2 0 {name=l604 lab=VSS}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l605 lab=VSS}
+T {4.7k: a current in RCT that does not follow the bias code} 840 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=MPC L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 670 2 0 {name=l606 lab=vct}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l607 lab=vcp}
+C {devices/lab_pin.sym} 1120 730 2 0 {name=l608 lab=vcd}
+C {devices/lab_pin.sym} 1120 700 2 0 {name=l609 lab=VDD}
+T {1 x 1.5 um at MPCL's current, the density of MP1C, so vct - vcp is MP1C's VSG} 1160 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MNCD L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 970 2 0 {name=l610 lab=vcd}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=l611 lab=vcd}
+C {devices/lab_pin.sym} 1120 1030 2 0 {name=l612 lab=VSS}
+C {devices/lab_pin.sym} 1120 1000 2 0 {name=l613 lab=VSS}
+T {4 x 5 um at L 0.25: a low VGS keeps MPC saturated} 1160 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MNCE L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1270 2 0 {name=l614 lab=vce}
+C {devices/lab_pin.sym} 1080 1300 0 0 {name=l615 lab=vcd}
+C {devices/lab_pin.sym} 1120 1330 2 0 {name=l616 lab=VSS}
+C {devices/lab_pin.sym} 1120 1300 2 0 {name=l617 lab=VSS}
+T {copy of MNCD: MPC's current against MPCL's} 1160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPCL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1270 2 0 {name=l618 lab=VDD}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l619 lab=IBIAS}
+C {devices/lab_pin.sym} 820 1330 2 0 {name=l620 lab=vce}
+C {devices/lab_pin.sym} 820 1300 2 0 {name=l621 lab=VDD}
+T {1 um of MPB: a tenth of IBIAS, the current that MPC must carry} 860 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=MPCO L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 670 2 0 {name=l622 lab=VDD}
+C {devices/lab_pin.sym} 1980 700 0 0 {name=l623 lab=vce}
+C {devices/lab_pin.sym} 2020 730 2 0 {name=l624 lab=vcp}
+C {devices/lab_pin.sym} 2020 700 2 0 {name=l625 lab=VDD}
+T {2.5 x 0.5 um drives vcp with little gain, for the loop's phase margin} 2060 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RCS L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1570 2 0 {name=l626 lab=vcp}
+C {devices/lab_pin.sym} 800 1630 2 0 {name=l627 lab=VSS}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l628 lab=VSS}
+T {33k: the only path from vcp, because a transistor there has no room at ss and -40 C} 840 1550 0 0 0.2 0.2 {}

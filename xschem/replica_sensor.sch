@@ -150,44 +150,6 @@ C {devices/lab_pin.sym} 500 1570 2 0 {name=l78 lab=rn_mid}
 C {devices/lab_pin.sym} 500 1630 2 0 {name=l79 lab=SENSE_GND}
 C {devices/lab_pin.sym} 480 1600 0 0 {name=l80 lab=VSS}
 T {RN unit, to the mirror's power-down switch} 540 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 700 0 0 {name=RCP L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 670 2 0 {name=l81 lab=SENSE_VDD}
-C {devices/lab_pin.sym} 800 730 2 0 {name=l82 lab=vcp_top}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l83 lab=VSS}
-T {whole copy of RCP, from the header} 840 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MNK L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 770 2 0 {name=l84 lab=vcp_top}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l85 lab=VBG_S}
-C {devices/lab_pin.sym} 1120 830 2 0 {name=l86 lab=yk}
-C {devices/lab_pin.sym} 1120 800 2 0 {name=l87 lab=VSS}
-T {copy of MNK} 1160 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1100 1100 0 0 {name=RK1 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 1070 2 0 {name=l88 lab=yk}
-C {devices/lab_pin.sym} 1100 1130 2 0 {name=l89 lab=rk_mid}
-C {devices/lab_pin.sym} 1080 1100 0 0 {name=l90 lab=VSS}
-T {RK: two RT units} 1140 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1200 1100 0 0 {name=RK2 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1070 2 0 {name=l91 lab=rk_mid}
-C {devices/lab_pin.sym} 1200 1130 2 0 {name=l92 lab=VSS}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l93 lab=VSS}
-T {RT unit} 1240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPD1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 970 2 0 {name=l94 lab=vcp_top}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l95 lab=xp}
-C {devices/lab_pin.sym} 820 1030 2 0 {name=l96 lab=xp}
-C {devices/lab_pin.sym} 820 1000 2 0 {name=l97 lab=VDD}
-T {copy of MPD1} 860 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPD2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1270 2 0 {name=l98 lab=xp}
-C {devices/lab_pin.sym} 780 1300 0 0 {name=l99 lab=VCP_S}
-C {devices/lab_pin.sym} 820 1330 2 0 {name=l100 lab=VCP_S}
-C {devices/lab_pin.sym} 820 1300 2 0 {name=l101 lab=VDD}
-T {copy of MPD2} 860 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RCS L=92 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1570 2 0 {name=l102 lab=VCP_S}
-C {devices/lab_pin.sym} 800 1630 2 0 {name=l103 lab=SENSE_GND}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l104 lab=VSS}
-T {copy of RCS, to the mirror's power-down switch} 840 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MPG L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 2 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l106 lab=VBP_S}
@@ -215,3 +177,52 @@ C {devices/lab_pin.sym} 1900 1270 2 0 {name=l119 lab=VBP_S}
 C {devices/lab_pin.sym} 1900 1330 2 0 {name=l120 lab=VR_S}
 C {devices/lab_pin.sym} 1880 1300 0 0 {name=l121 lab=VSS}
 T {RI: one RT unit, in the mirror's sensor leg, so VR_S is VBP_S less the reference copy times an RT unit} 1940 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 700 0 0 {name=RCT L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 670 2 0 {name=l600 lab=SENSE_VDD}
+C {devices/lab_pin.sym} 800 730 2 0 {name=l601 lab=vct}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l602 lab=VSS}
+T {copy of RCT} 840 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 1000 0 0 {name=RCF L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 970 2 0 {name=l603 lab=vct}
+C {devices/lab_pin.sym} 800 1030 2 0 {name=l604 lab=SENSE_GND}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l605 lab=VSS}
+T {copy of RCF} 840 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=MPC L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 670 2 0 {name=l606 lab=vct}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l607 lab=VCP_S}
+C {devices/lab_pin.sym} 1120 730 2 0 {name=l608 lab=vcd}
+C {devices/lab_pin.sym} 1120 700 2 0 {name=l609 lab=VDD}
+T {copy of MPC} 1160 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MNCD L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 970 2 0 {name=l610 lab=vcd}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=l611 lab=vcd}
+C {devices/lab_pin.sym} 1120 1030 2 0 {name=l612 lab=VSS}
+C {devices/lab_pin.sym} 1120 1000 2 0 {name=l613 lab=VSS}
+T {copy of MNCD} 1160 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MNCE L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1270 2 0 {name=l614 lab=vce}
+C {devices/lab_pin.sym} 1080 1300 0 0 {name=l615 lab=vcd}
+C {devices/lab_pin.sym} 1120 1330 2 0 {name=l616 lab=VSS}
+C {devices/lab_pin.sym} 1120 1300 2 0 {name=l617 lab=VSS}
+T {copy of MNCE} 1160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPCL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1270 2 0 {name=l618 lab=VDD}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l619 lab=VBP_S}
+C {devices/lab_pin.sym} 820 1330 2 0 {name=l620 lab=vce}
+C {devices/lab_pin.sym} 820 1300 2 0 {name=l621 lab=VDD}
+T {copy of MPCL} 860 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=MPCO L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 670 2 0 {name=l622 lab=SENSE_VDD}
+C {devices/lab_pin.sym} 1980 700 0 0 {name=l623 lab=vce}
+C {devices/lab_pin.sym} 2020 730 2 0 {name=l624 lab=VCP_S}
+C {devices/lab_pin.sym} 2020 700 2 0 {name=l625 lab=VDD}
+T {copy of MPCO, source on the header so that it stops with the sensor} 2060 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1600 0 0 {name=RCS L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1570 2 0 {name=l626 lab=VCP_S}
+C {devices/lab_pin.sym} 800 1630 2 0 {name=l627 lab=SENSE_GND}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l628 lab=VSS}
+T {copy of RCS} 840 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=CDP_S model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1570 2 0 {name=l629 lab=VCP_S}
+C {devices/lab_pin.sym} 1200 1630 2 0 {name=l630 lab=VSS}
+T {1 pF: the servo's dominant pole, as CDP sets it in the core} 1240 1550 0 0 0.2 0.2 {}

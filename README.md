@@ -18,7 +18,7 @@ The core is a noise-cancelling common-gate, common-source balun. Branch N is a c
 
 ## Results
 
-The figures below come from `signoff run signoff/eisel.toml` in `.ci/run` on a clean clone of commit 070024d (later commits change only documents), with the core extracted from its layout and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml` in the same run, because their benches probe inside the core. That configuration also holds fs at -40 C and 1.62 V and ff at 85 C and 1.98 V, where two of its rows miss and stand in signoff/pending, so it ends SIGNOFF OPEN. The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample. The model's rows come from the calibration bench at tt on the extracted core.
+The figures below come from `signoff run signoff/eisel.toml` in `.ci/run` on a clean clone of commit 070024d (later commits change only documents), with the core extracted from its layout (capacitance only, no wire resistance) and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml` in the same run, because their benches probe inside the core. That configuration also holds fs at -40 C and 1.62 V and ff at 85 C and 1.98 V, where two of its rows miss and stand in signoff/pending, so it ends SIGNOFF OPEN. The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample. The model's rows come from the calibration bench at tt on the extracted core.
 
 | row | limit | tt | worst over the corners | source |
 |---|---|---|---|---|
@@ -55,30 +55,30 @@ The figures below come from `signoff run signoff/eisel.toml` in `.ci/run` on a c
 | eisel_ctrl worst setup or hold slack at ff_n40C_1v95 Liberty, 5% derate | at least 0 ns | 0.223 ns (hold) | | flow bench |
 | routed eisel_ctrl (6_final.v) against its reference, and its unknown outputs after reset (own rows) | none | 0, 0 | | flow bench, Icarus |
 
-The drawn core is 365.1 by 458.9 um, with zero DRC errors in Magic's full rules and KLayout's deck and an LVS match (doc/layout.png). The datasheet (doc/datasheet.rst) has the pins, codes, the test procedure, every row with its margin and source, the calibration network's figures, the trim map over 25 codes on the extracted core (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The plots are doc/curves.png (gain, NF and S11 at the four corners), doc/trim_map.png, doc/calibration.png (predicted against simulated gain, pass ratios) and doc/layout.png. The open items stand in signoff/pending, which CI prints.
+The drawn core is 369.9 by 519.4 um. Sign-off finds zero DRC errors in Magic's rules and KLayout's deck, but runs neither the antenna rules nor the density rules on it, and its LVS matches (doc/layout.png). Its extraction, on which every extracted figure of the table rests, is capacitance only, with no wire resistance. The datasheet (doc/datasheet.rst) has the pins, codes, the test procedure, every row with its margin and source, the calibration network's figures, the trim map over 25 codes on the extracted core (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The plots are doc/curves.png (gain, NF and S11 at the four corners), doc/trim_map.png, doc/calibration.png (predicted against simulated gain, pass ratios) and doc/layout.png. The open items stand in signoff/pending, which CI prints.
 
 ## Tools
 
 - `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Yosys (with read_slang), Icarus Verilog, GNU make, and the sky130A kit under `$PDK_ROOT`.
 - OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, run where they are installed.
-- Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (requirements.txt). Every package named in the specification is served, so none is replaced.
+- Python 3.11 or later with numpy, scipy, scikit-rf, matplotlib and pytest, pinned in requirements.txt. Every package named in the specification is served, so none is replaced.
 
 ## Commands
 
 ```
-python3 -m pip install -r requirements.txt && make && signoff run signoff/eisel.toml
-python3 -m pip install -r requirements.txt && python3 -m pytest -q tests
+python3 -m venv .venv && .venv/bin/python -m pip install -r requirements.txt && PATH="$PWD/.venv/bin:$PATH" make && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/eisel.toml
+python3 -m venv .venv && .venv/bin/python -m pip install -r requirements.txt && .venv/bin/python -m pytest -q tests
 ```
 
-The first builds everything and signs it off, and the second runs the tests of the measurement code.
+The first builds everything and signs it off, and the second runs the tests of the measurement code. Both install the Python packages into .venv in the checkout, at the versions in requirements.txt that CI ran, so a system Python that refuses pip serves too (on Debian, `python3 -m venv` needs the python3-venv package, which `.ci/run` installs where it is missing). The benches are started as `python3`, so the PATH must put .venv/bin first.
 
 `make` netlists the xschem cells into build/netlist (the view that LVS reads) and build/sim (the same with estimated wire loads), draws eisel_core into build/layout with Magic and checks the device count of the GDS, and synthesises eisel_ctrl into sky130_fd_sc_hd cells. `make flow` takes eisel_ctrl from RTL through the stock OpenROAD flow on sky130hd into build/flow (flow/run.sh, under a minute on 2 cores). `.ci/run` installs the Python packages, runs both commands and signs off every configuration in signoff/.
 
 | configuration | kind | holds |
 |---|---|---|
 | signoff/eisel.toml | models | every locked row, on the extracted core; the planted mirror, mux and logic faults |
-| signoff/eisel_core.toml | analog | the drawn core alone: DRC, LVS, extraction and its gain row; the planted layout fault |
+| signoff/eisel_core.toml | analog | the drawn core alone: DRC, LVS, extraction, its gain row and its resistor sizes; the planted layout fault |
 | signoff/eisel_schematic.toml | models | the design's own rows whose benches probe inside the core, on the schematic cells; no locked limits |
 
 One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`.
@@ -136,6 +136,7 @@ Runs outside CI, whose results are committed:
 | logic | main | failures of the RTL and the gate netlist against a reference over all 2048 words of the 11 input bits, counted as distinct words applied, and unknown_outputs, the output bits unknown at any instant from 1 ps after the inputs are driven from unknown; Icarus, no corner |
 | spread | main | the die machinery's own checks, then gain, NF and S11 over 30 dies and a linear fit of gain from the sensor; no row |
 | core | drawn core | gain_db of eisel_core alone into the mixer load |
+| resistors | drawn core | resistor_differences, the sizes (model, width, length, body net) whose unit count differs between the extracted core and the schematic, in each group of resistors between nets that both name |
 | loops | schematic | the phase or gain margin of the gm-boost, bank and self-bias loops at codes 0, 2 and 4 |
 | headroom | schematic | each core and sensor transistor's margin above saturation at bias codes 0, 2 and 4 |
 | rf_bank | schematic | rf_step_error_pct, the feedback bank at each code against code 2 |
