@@ -83,8 +83,7 @@ PASSIVE_CROSSINGS := ff_hot_low,ff_hot_high,ss_cold_low,ff_cold_low,tt_high,tt_l
 CROSSINGS := $(PASSIVE_CROSSINGS),fs_cold,fs_hot,sf_cold,sf_hot,ff_hot_hv
 # The tester's IREF at the ends of its tolerance, each with the operating IREF at the ends of
 # +-10%, for the trim bench alone: the top bench's deck holds its own 100 uA
-IREF_CROSSINGS := ss_hot_tester_low_iref_low,ss_hot_tester_low_iref_high,ss_hot_tester_high_iref_low,ss_hot_tester_high_iref_high,\
-	ff_cold_tester_low_iref_low,ff_cold_tester_low_iref_high,ff_cold_tester_high_iref_low,ff_cold_tester_high_iref_high
+IREF_CROSSINGS := ss_hot_tester_low_iref_low,ss_hot_tester_low_iref_high,ss_hot_tester_high_iref_low,ss_hot_tester_high_iref_high,ff_cold_tester_low_iref_low,ff_cold_tester_low_iref_high,ff_cold_tester_high_iref_low,ff_cold_tester_high_iref_high
 
 crossings: netlists logic layout
 	-signoff sim benches/crossings.toml trim top stability startup --corner $(CROSSINGS) --samples 0 | tee build/crossings.log

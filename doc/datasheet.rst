@@ -86,14 +86,17 @@ We designed and judged Eisel with a passive mixer as its load. Each output drive
 
 - The trim, select and enable pins are static CMOS inputs of sky130_fd_sc_hd gates on VDD. The benches drive them to VSS or VDD through 1 kohm, and no other level was simulated.
 - The LNA core has no power-down of its own. With VDD and IREF present it draws its branch currents at any code. SENSE_EN powers down the sensor alone.
-- IREF must come from a reference on the SoC, within +-10% of 100 uA. The trim bench held every RF row at both ends of that range at ss_hot and ff_cold (crossings, extracted core). The pin sits at 0.73 to 0.76 V in those runs, and no other corner was run for compliance.
+- IREF must come from a reference on the SoC, within +-10% of 100 uA. The tester's IREF is a separate matter (see Test procedure). The trim bench reads the sensor at the tester's IREF and runs the RF figures at the operating IREF, and the crossings pair both ends of the tester's tolerance with both ends of +-10% at ss_hot and ff_cold (``make crossings``, extracted core).
 - RFIN needs a DC block off chip. RFIN sits at about 0.32 V.
 - Eisel holds no ESD protection, no on-chip reference, no gain steps and no on-chip code search. The tester sets the codes.
 
 Test procedure
 --------------
 
-The tester works at 27 C and 1.8 V with IREF at 100 uA and the RF ports unconnected or terminated.
+The tester works at 27 C and 1.8 V with IREF at 100 uA, -1% to +3% (99 to 103 uA), and the RF ports unconnected or terminated. That range is the one over which every reading stays inside its training range with its 1 mV margin and the model's gain error at the picked code stays at most 0.5 dB at the four locked corners, from the trim bench on the extracted core with the tester's IREF at 95, 97, 98, 99, 101, 102, 103 and 105 uA and the operating IREF at 100 uA (``signoff sim benches/tester_iref.toml trim``, run once outside CI). It is set by two corners:
+
+- at ff_cold the readings leave the range below 99 uA (1.2 mV beyond the margin at 98 uA), because the corner dies of the training set sit on its edge,
+- at ss_hot the gain error reaches 0.473 dB at 103 uA and 0.585 dB at 105 uA.
 
 1. Set SENSE_EN high and the trim pins to code 2.
 2. For each SENSE_SEL from 0 to 9, read SENSE_OUT with a DC voltmeter (the benches model it as 1 Mohm with 10 pF). The channels are RFIN_S, OUTP_S, OUTN_S, N1_S, P1_S, VBP_S, VBG_S, VCN_S, VCP_S and VR_S, in that order.
@@ -799,7 +802,7 @@ Known limits
 - At the test condition every held-out die passes at every code, so pick_pass_pct is 100% and the pass ratios do not tell the pick from no trim. The corners that matter for the pick are covered by the trim map's guard band instead.
 - Ten codes with low bias are kept out of the pick, because their NF at ss_hot is within 0.15 dB of the 4.3 dB NF target or above it, although they meet the specification's 5 dB.
 - At the crossing of ff, -40 C and 1.98 V with low passives the amplitude imbalance on the extracted core is above the 1.5 dB of its own row (``make crossings``). It is left for the redraw of the core's RF nets, which sets it.
-- IREF at 90 or 110 uA moves the readings out of the training range at ss_hot and ff_cold (crossings), so the tester must hold IREF tighter than the operating tolerance of +-10%. Its tolerance on the tester is not yet stated.
+- The tester must hold IREF within 99 to 103 uA, much tighter than the operating +-10%, because the kit-corner dies of the training set lie on the edges of the training range.
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm. It is systematic, because the benches read through the same load.
 - At ss and at sf with -40 C, VCP sits 27 and 7 mV above VSS, where MPCO is nearly off and RCS holds it, so the cascode bias has no range left below it there. The headroom row still holds at those corners (0.137 and 0.168 V).
 - The noise figure is an estimate from .noise. The mixer is modelled by its switches held on, each into a noiseless 1 kohm.
