@@ -294,8 +294,8 @@ def gain_error_db(chosen, simulated):
 # design's own NF target, which is tighter than the specification's NF.
 CORNER_LIMITS = {"gain_db": (13.0, "min"), "nf_db": (4.3, "max"), "s11_db": (-7.0, "max")}
 
-# 3.5 to 4.1 mismatch sigmas of each figure at tt over 100 samples with the picked codes
-# (0.11 dB, 0.037 dB and 0.73 dB)
+# 3.7 to 4.6 mismatch sigmas of each figure at tt over 100 samples with the picked codes
+# (0.092 dB, 0.032 dB and 0.82 dB)
 GUARD = {"gain_db": 0.4, "nf_db": 0.15, "s11_db": 3.0}
 TRIM_MAP_COLUMNS = ("corner", "bias_code", "rf_code", *FIGURES, "misses")
 TRIM_MAP_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
