@@ -101,14 +101,14 @@ The tester works at 27 C and 1.8 V with IREF at 100 uA, -1% to +3% (99 to 103 uA
 1. Set SENSE_EN high and the trim pins to code 2.
 2. For each SENSE_SEL from 0 to 9, read SENSE_OUT with a DC voltmeter (the benches model it as 1 Mohm with 10 pF). The channels are RFIN_S, OUTP_S, OUTN_S, N1_S, P1_S, VBP_S, VBG_S, VCN_S, VCP_S and VR_S, in that order.
 3. Run the network (eisel.model.pick with model/network.txt and the codes that doc/trim_map.csv keeps out). It returns the bias and RF codes, the smallest predicted margin in units of each network's held-out RMS error, and a flag that is false when any reading lies more than 1 mV outside its training range. Beyond the range the network extrapolates steeply (10 mV moves the predicted gain by 3 to 3.5 dB), so the margin is kept to 1 mV.
-4. Set BIAS_CODE and RF_CODE to the pick, and set SENSE_EN low, which powers the sensor down (at most 0.020 uA at the four corners, schematic run).
+4. Set BIAS_CODE and RF_CODE to the pick, and set SENSE_EN low, which powers the sensor down (at most 0.011 uA at the four locked corners and 0.382 uA at ff, 85 C, 1.98 V, schematic run at commit 3ceff56).
 
 A die whose flag is false, or whose best margin is negative, is reported rather than trimmed blind. The pick always returns a code.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_schematic.toml`` (schematic run) and ``signoff run signoff/eisel_core.toml`` (core run), in ``.ci/run`` on a clean clone of commit 070024d. Later commits change only documents. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
+The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_schematic.toml`` (schematic run) and ``signoff run signoff/eisel_core.toml`` (core run), in ``.ci/run`` on a clean clone of commit 070024d, before the cascode bias servo, the sensor power-down and the resized mux and header of commit f24bb26. They have not yet been rerun in CI for f24bb26. The sections Power, Calibration, Trim map, Mismatch and process spread, Stability, Sensor, Headroom and Drawn core, and the README's results table, give the figures of runs at f24bb26 where they were made. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ curves.png shows gain, NF and S11 against frequency at the four corners with the
 Power
 -----
 
-The supply power with the sensor off, at the picked codes (main run, trim bench), is 9.61 mW at tt, 8.17 mW at ss_cold, 8.51 mW at ss_hot and 11.07 mW at ff_cold, with IREF's own 100 uA counted at its pin voltage. Branch N carries 48 times I_BIAS, so each bias code step moves its current by 15%.
+The supply power with the sensor off, at the picked codes (trim bench on the extracted core in ``make plots`` at commit f24bb26), is 10.17 mW at tt, 8.56 mW at ss_cold, 9.02 mW at ss_hot and 11.63 mW at ff_cold, with IREF's own 100 uA counted at its pin voltage. It rose by 0.4 to 0.6 mW at each corner with the cascode bias servo (9.61 mW at tt before). Branch N carries 48 times I_BIAS, so each bias code step moves its current by 15%.
 
 Calibration
 -----------
@@ -326,9 +326,9 @@ The calibration bench (``signoff run signoff/eisel.toml``, bench calibration, at
 - 15 kit-corner dies at five codes on the same diagonal, the kit's tt, ss, ff, fs and sf files each with nominal, high and low passives, also for training. They put the dies that the trim bench meets at its corners inside the training range, and fs and sf dies there too.
 - 60 held-out dies (seeds 12001 to 12060) at 25 codes.
 
-In ``make model`` at commit ac6bab7 on six workers (taskset -c 2-7) a die at five codes took 8.2 s (median) and a die at 25 codes 19.1 s, 5500 worker-seconds in all and 920 s of wall time. About 5 s of each die is the netlist and the ten operating points of the readout, and each code adds about 0.5 s. The README gives the cost on two cores.
+In ``make model`` at commit f24bb26 on six workers (taskset -c 2-7) a die at five codes took 24.8 s (median) and a die at 25 codes 65.6 s, 17155 worker-seconds in all and 2870 s of wall time. The two medians fit about 15 s for the netlist and the ten operating points of the readout and about 2 s for each code. Since this commit every deck holds ``.option noopiter``, because most operating points of the new circuit fail direct Newton iteration and then converge by gmin stepping, which that option starts with (see the design failures, section Operating points twice as slow with the new cascode bias). The README gives the cost on two cores.
 
-The model (eisel/model.py) scales each of the twelve inputs (ten readings and two codes) to its training range, and fits one network of 12 tanh neurons to each of gain, NF and S11 by Levenberg-Marquardt (scipy) from fixed-seed starting weights. ``make model`` runs the bench and commits the network that it retrains as model/network.txt. The bench retrains on every run and scores both the retrained and the committed network on the same fresh held-out dies. The locked figures are the worse of the two. The table gives the network retrained by ``make model`` at commit ac6bab7 and committed after it. The simulation and the fit repeat exactly, so the bench in CI retrains the same file.
+The model (eisel/model.py) scales each of the twelve inputs (ten readings and two codes) to its training range, and fits one network of 12 tanh neurons to each of gain, NF and S11 by Levenberg-Marquardt (scipy) from fixed-seed starting weights. ``make model`` runs the bench and commits the network that it retrains as model/network.txt. The bench retrains on every run and scores both the retrained and the committed network on the same fresh held-out dies. The locked figures are the worse of the two. The table gives the network retrained by ``make model`` at commit f24bb26 and committed as model/network.txt. The simulation and the fit repeat exactly, so the bench in CI retrains the same file.
 
 .. list-table::
    :header-rows: 1
@@ -338,43 +338,43 @@ The model (eisel/model.py) scales each of the twelve inputs (ten readings and tw
    * - gain FoM, pooled over 25 codes (fom_gain)
      - 0.151
    * - gain FoM at each code
-     - 0.321 to 0.519 (above 0.5 at bias code 0 with RF codes 1, 2 and 4)
+     - 0.360 to 0.522 (above 0.5 at bias code 0 with every RF code)
    * - NF FoM, S11 FoM
-     - 0.140, 0.354
+     - 0.147, 0.295
    * - held-out dies passing with the picked code, of those passing with their best (pick_pass_pct)
      - 100%
    * - largest gain error at the picked code (gain_error_db)
-     - 0.296 dB
+     - 0.314 dB
    * - largest gain error at the nominal code, at the best code
-     - 0.296 dB, 0.361 dB
+     - 0.314 dB, 0.314 dB
    * - held-out dies passing with no trim, the picked code, the best code
      - 100%, 100%, 100%
    * - held-out dies with every reading in range
      - 58 of 60
 
-The held-out RMS errors, in which the pick counts its margins, are 0.126 dB (gain), 0.040 dB (NF) and 0.90 dB (S11).
+The held-out RMS errors, in which the pick counts its margins, are 0.123 dB (gain), 0.042 dB (NF) and 0.73 dB (S11).
 
-The pooled FoM counts the codes' own spread. A network that sees the two codes alone scores 0.362 pooled, so the sensor takes the pooled FoM from 0.362 to 0.151. At a single code the FoM is 0.32 to 0.52, so the sensor explains 73 to 90% of the gain's variance across dies. A linear fit of each of the die's draws from the ten readings on the training dies leaves 2.3% of the NMOS draw's variance, 1.2% of the PMOS draw's and 1.6% of the resistor draw's, and 98% of the capacitor draw's, which the sensor cannot see because it has no capacitors. What the sensor cannot see, the capacitor draw and the core's own mismatch, is expected to make up most of the gain error that is left.
+The pooled FoM counts the codes' own spread. A network that sees the two codes alone scores 0.348 pooled, so the sensor takes the pooled FoM from 0.348 to 0.151. At a single code the FoM is 0.36 to 0.52, so the sensor explains 73 to 87% of the gain's variance across dies. The sensor is read at DC and holds none of the core's signal capacitors, so it cannot see the capacitor draw. What the sensor cannot see, the capacitor draw and the core's own mismatch, is expected to make up most of the gain error that is left.
 
-At the test condition every held-out die passes at every code, so the pass ratios are 100% before and after trim. The pick follows the S11 margin, the smallest in units of its RMS error, and chose code 2 and 2 for 54 dies, 2 and 3 for three and 2 and 1 for three. Two held-out dies are flagged out of range, beyond the 1 mV margin: seed 12006 reads P1_S 1.4 mV below the lowest training reading, and seed 12045 reads RFIN_S 3.5 mV above the highest.
+At the test condition every held-out die passes at every code, so the pass ratios are 100% before and after trim. The pick follows the S11 margin, the smallest in units of its RMS error, and chose code 2 and 2 for 56 dies, 2 and 3 for two and 2 and 1 for two. Two held-out dies are flagged out of range, beyond the 1 mV margin: seed 12021 reads RFIN_S 2.7 mV below the lowest training reading (and OUTP_S 1.4 mV above the highest), and seed 12047 reads P1_S 4.0 mV below the lowest.
 
-OUTP_S is close to a linear function of RFIN_S, because RFIN_S is MN2_S's current times R_T and OUTP_S is VDD less the same current times R_P, so it adds only the mismatch of R_P against R_T. We kept it. Refitting the gain network on the dies of the same ``make model`` run without OUTP_S (a scratch script with the model's own fit) gave a pooled FoM of 0.151 and 0.331 to 0.522 at each code, against 0.155 and 0.339 to 0.550 with all ten readings and that script's scaling, so removing it gains nothing beyond the fit's own scatter. What is left of the gain error is the capacitor draw and the core's own mismatch, which no DC node of the present sensor sees, so a replacement channel needs a sensor change rather than another node of this one.
+OUTP_S is close to a linear function of RFIN_S, because RFIN_S is MN2_S's current times R_T and OUTP_S is VDD less the same current times R_P, so it adds only the mismatch of R_P against R_T. We kept it. At commit ac6bab7 a refit of the gain network without OUTP_S gained nothing beyond the fit's own scatter, and that refit has not been repeated on the present circuit. The gain error that is left is expected to lie in what no DC node of the present sensor sees, so a replacement channel would need a sensor change rather than another node of this one.
 
 .. image:: calibration.png
 
 Trim map
 --------
 
-trim_map.csv holds gain, NF and S11 at 1 GHz for every one of the 25 codes at the four locked corners on the extracted core (``make trim-map``). No code misses a row of the specification at any corner. The lowest gain is 17.04 dB and the highest NF 4.85 dB (ss_hot, codes 0 and 0), and the worst S11 is -9.6 dB (ss_hot, bias code 0, RF code 4).
+trim_map.csv holds gain, NF and S11 at 1 GHz for every one of the 25 codes at the four locked corners on the extracted core (``make trim-map``). No code misses a row of the specification at any corner. In the run at commit f24bb26 the lowest gain is 17.00 dB and the highest NF 4.87 dB (ss_hot, codes 0 and 0), and the worst S11 is -9.5 dB (ss_hot, bias code 0, RF code 4).
 
-The pick keeps out every code that misses the gain or S11 limit or the 4.3 dB NF target, or comes within a guard band of one, at any corner. The bands are 3.5 to 4.1 mismatch sigmas at tt (mismatch.csv): 0.4 dB of gain, 0.15 dB of NF and 3 dB of S11. At ss_hot the NF of bias codes 0 and 1 lies between 4.07 and 4.85 dB, so ten codes are kept out: bias code 0 at every RF code, bias code 1 with RF codes 0 to 3, and bias code 2 with RF code 0 (4.23 dB).
+The pick keeps out every code that misses the gain or S11 limit or the 4.3 dB NF target, or comes within a guard band of one, at any corner. The bands are 3.7 to 4.6 mismatch sigmas at tt (mismatch.csv): 0.4 dB of gain, 0.15 dB of NF and 3 dB of S11. At ss_hot the NF of bias codes 0 and 1 lies between 4.09 and 4.87 dB, so ten codes are kept out: bias code 0 at every RF code, bias code 1 with RF codes 0 to 3, and bias code 2 with RF code 0 (4.25 dB).
 
 .. image:: trim_map.png
 
 Mismatch and process spread
 ---------------------------
 
-``make mismatch`` runs the trim bench at tt over 100 fixed-seed local mismatch samples on the extracted core (mismatch.csv), each with the code that the committed network picks from its own readings. The run below is at commit 4b2e57b, with the network retrained there.
+``make mismatch`` runs the trim bench at tt over 100 fixed-seed local mismatch samples on the extracted core (mismatch.csv), each with the code that the committed network picks from its own readings. The run below is at commit f24bb26, with the network retrained there.
 
 .. list-table::
    :header-rows: 1
@@ -384,32 +384,32 @@ Mismatch and process spread
      - sigma
      - worst
    * - gain at 1 GHz
-     - 20.28 dB
-     - 0.105 dB
-     - 20.03 dB
+     - 20.26 dB
+     - 0.092 dB
+     - 20.05 dB
    * - NF at 1 GHz
-     - 2.97 dB
-     - 0.034 dB
+     - 2.99 dB
+     - 0.032 dB
      - 3.06 dB
    * - S11, 0.1 to 1 GHz
-     - -20.69 dB
-     - 0.73 dB
-     - -18.45 dB
+     - -20.79 dB
+     - 0.82 dB
+     - -18.07 dB
    * - model gain error at the test condition
-     - 0.093 dB
-     - 0.072 dB
-     - 0.372 dB
+     - 0.082 dB
+     - 0.071 dB
+     - 0.335 dB
 
-Two of the 100 samples (32 and 54) read more than 1 mV outside the training range, so the readings_in_range row would fail there, and this stands in signoff/pending. CI runs the first 8 samples, which are in range. The gain's sigma is larger than the 0.089 dB that ``make mismatch`` gave at commit 2f90d3a with the nominal code for every sample, because the pick moves with each sample's readings.
+All 100 samples read inside the training range (readings_in_range is 1 at every sample), with at least 2.0 mV to spare in the range widened by its 1 mV margin (sample 16). The network picks code 2 and 2 at every sample. CI runs the first 8 samples.
 
-``make spread`` runs the spread bench on the extracted core (spread.csv). Each die draws its NMOS, PMOS, resistor and capacitor corner parameters from its seed, as a normal distribution cut at three sigma with three sigma at the kit's corners, and adds local mismatch with its own seed. The bench first checks its own machinery:
+``make spread`` runs the spread bench on the extracted core (spread.csv). The run below is at commit f24bb26. Each die draws its NMOS, PMOS, resistor and capacitor corner parameters from its seed, as a normal distribution cut at three sigma with three sigma at the kit's corners, and adds local mismatch with its own seed. The bench first checks its own machinery:
 
 - six identical devices on one die give the same current without local mismatch, and spread by 8.4% (NMOS), 13.9% (PMOS) and 1.4% (res_high_po) with it;
 - a die drawn at three sigma gives exactly the current of the kit's ss, ff, sf and fs corners (0% error) for each device kind;
 - 20 check dies stay inside the ss and ff currents, with die-to-die sigmas of 16.5% (NMOS), 21.9% (PMOS) and 4.8% (resistor);
 - two seeds give two dies (5.4% apart in NMOS current).
 
-Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes) the gain is 20.28 dB with a sigma of 0.34 dB, NF 2.99 dB (sigma 0.068 dB) and S11 -20.4 dB (sigma 0.72 dB). A linear fit of the gain from the ten sensor readings, scored leave-one-out, gives an RMS error of 0.48 times the gain's standard deviation (0.82 from ``make spread`` at commit 2f90d3a, with the first sensor, see Calibration).
+Over 30 dies at the test condition (tt, 27 C, 1.8 V, nominal codes, seeds 5001 to 5030) the gain is 20.30 dB with a sigma of 0.30 dB, NF 2.99 dB (sigma 0.055 dB) and S11 -20.5 dB (sigma 0.93 dB). A linear fit of the gain from the ten sensor readings, scored leave-one-out, gives an RMS error of 0.44 times the gain's standard deviation.
 
 Noise budget
 ------------
@@ -454,7 +454,7 @@ VR_S is the bottom of RI, so VBP_S - VR_S is IREF's copy times one RT unit, abou
 
 With SENSE_EN low the mirror opens the sensor leg and the header and ground switch of the sensor's strings (MPHEAD and MSGND), and MPOFF holds VR_S, and through RI also VBP_S, at VDD to cut off the sensor's PMOS devices. The sensor's MPCO takes its source from the header, so the sensor's cascode bias stops with it. The idle mux grounds SENSE_OUT, so VR_S and VBP_S are held at VDD against the off switches of channels 9 and 5. Their PMOS devices are drawn at L 0.2 um and the header at L 0.25 um, where the kit's devices leak nanoamps rather than microamps at ff and 85 C.
 
-The sensor bench (benches/sensor.py) selects each channel in turn, so the node carries the mux and the tester load (1 Mohm, 10 pF), and compares it with its core node at the corner's own supply and temperature, with nominal codes. The table gives sensor / core from the sensor bench in ``signoff run signoff/eisel_schematic.toml`` (schematic with estimated wire loads).
+The sensor bench (benches/sensor.py) selects each channel in turn, so the node carries the mux and the tester load (1 Mohm, 10 pF), and compares it with its core node at the corner's own supply and temperature, with nominal codes. The table gives sensor / core from the sensor bench in ``signoff run signoff/eisel_schematic.toml`` at commit 3ceff56 (schematic with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -467,72 +467,72 @@ The sensor bench (benches/sensor.py) selects each channel in turn, so the node c
      - ff_cold
    * - RFIN_S
      - RFIN
-     - 0.320 / 0.321
-     - 0.291 / 0.293
-     - 0.307 / 0.309
-     - 0.339 / 0.340
+     - 0.335 / 0.337
+     - 0.293 / 0.296
+     - 0.311 / 0.314
+     - 0.378 / 0.379
    * - OUTP_S
      - OUTP before COP (outpi)
-     - 1.628 / 1.637
-     - 1.463 / 1.472
-     - 1.456 / 1.464
-     - 1.796 / 1.807
+     - 1.616 / 1.629
+     - 1.457 / 1.470
+     - 1.448 / 1.461
+     - 1.773 / 1.787
    * - OUTN_S
      - OUTN before CON (FB)
      - 0.805 / 0.805
-     - 0.866 / 0.867
-     - 0.814 / 0.814
-     - 0.789 / 0.789
+     - 0.866 / 0.866
+     - 0.813 / 0.814
+     - 0.788 / 0.789
    * - N1_S
      - n1
-     - 0.341 / 0.341
-     - 0.254 / 0.254
-     - 0.277 / 0.277
-     - 0.403 / 0.403
+     - 0.347 / 0.341
+     - 0.259 / 0.254
+     - 0.285 / 0.277
+     - 0.407 / 0.403
    * - P1_S
      - p1
-     - 1.238 / 1.240
-     - 1.190 / 1.190
-     - 1.178 / 1.179
-     - 1.280 / 1.281
+     - 1.342 / 1.345
+     - 1.208 / 1.208
+     - 1.218 / 1.221
+     - 1.458 / 1.461
    * - VBP_S
      - VBP (IBIAS)
-     - 0.837 / 0.838
-     - 0.468 / 0.468
-     - 0.685 / 0.686
-     - 0.983 / 0.984
+     - 0.824 / 0.824
+     - 0.466 / 0.466
+     - 0.681 / 0.681
+     - 0.952 / 0.952
    * - VBG_S
      - vbg
-     - 1.103 / 1.108
-     - 1.142 / 1.148
-     - 1.107 / 1.113
-     - 1.115 / 1.120
+     - 1.124 / 1.130
+     - 1.146 / 1.152
+     - 1.114 / 1.120
+     - 1.165 / 1.171
    * - VCN_S
      - vcn
-     - 1.181 / 1.188
-     - 1.138 / 1.145
-     - 1.118 / 1.123
-     - 1.237 / 1.246
+     - 1.188 / 1.188
+     - 1.143 / 1.145
+     - 1.127 / 1.123
+     - 1.242 / 1.246
    * - VCP_S
      - vcp
-     - 0.220 / 0.228
-     - 0.005 / 0.004
-     - 0.203 / 0.211
-     - 0.211 / 0.218
+     - 0.357 / 0.360
+     - 0.027 / 0.027
+     - 0.261 / 0.264
+     - 0.440 / 0.444
    * - VR_S
      - none (VBP_S less IREF's copy through RI)
-     - 0.737
-     - 0.359
-     - 0.598
-     - 0.871
+     - 0.723
+     - 0.358
+     - 0.593
+     - 0.840
    * - rbias_top, off the mux
      - vr
-     - 0.113 / 0.113
-     - 0.108 / 0.109
-     - 0.090 / 0.090
-     - 0.145 / 0.146
+     - 0.121 / 0.122
+     - 0.110 / 0.110
+     - 0.092 / 0.093
+     - 0.170 / 0.171
 
-The largest difference is 10.7 mV (OUTP_S at ff_cold), against the 20 mV of the sensor tracking row. VR_S copies no core node and is left out of that row. Most of it is the tester's current through the four RP units of OUTP_S, and the VCN_S and VCP_S differences (up to 9 mV) come from the tester load on those nodes and from the header. The mux reading differs from the node by under 0.7 mV, except at ss_cold (1.62 V, -40 C), where the transmission gate adds 21 mV at OUTN_S, which the tester never sees because it reads at 27 C and 1.8 V.
+The largest difference at these four corners is 14.0 mV (OUTP_S at ff_cold), and 15.4 mV at the nine corners of the schematic configuration (OUTP_S at sf, -40 C, 1.62 V), against the 20 mV of the sensor tracking row. VR_S copies no core node and is left out of that row. Most of it is the tester's current through the four RP units of OUTP_S. The mux reading differs from the node by under 0.2 mV at tt, and by up to 22 mV at ss_cold (OUTN_S, where both switches of the transmission gate are near threshold), which the tester never sees because it reads at 27 C and 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -745,7 +745,7 @@ The sensor's smallest margin is 0.143 V (MPBC_S at ff, 85 C, 1.98 V). The row's 
 Drawn core
 ----------
 
-eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 365.1 by 458.9 um (0.168 mm2), drawn by layout/eisel_core.tcl (``make layout``) from the kit's device generators. It has zero DRC errors in Magic's full rules and in KLayout's deck, which sign-off runs without the antenna and density rules, and its extraction matches the schematic in netgen (``signoff run signoff/eisel_core.toml``, which also plants a fault with CFB's plates swapped and sees LVS fail). Extraction is capacitance only.
+eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 369.9 by 519.4 um (0.192 mm2), drawn by layout/eisel_core.tcl (``make layout``) from the kit's device generators. The script takes a gate length for each device, so the servo's devices at L 0.25 and 0.5 um are drawn at their netlist lengths, and RB2 and RB3 are each one 120 um unit as in the schematic (they were three folded 40 um units, which LVS passed because it merges series units). The resistor_sizes row of ``signoff run signoff/eisel_core.toml`` counts every extracted resistor unit by model, width, length and body net against build/netlist/eisel_core.spice, with zero differences. It has zero DRC errors in Magic's full rules and in KLayout's deck, which sign-off runs without the antenna and density rules, and its extraction matches the schematic in netgen (``signoff run signoff/eisel_core.toml``, which also plants a fault with CFB's plates swapped and sees LVS fail). Extraction is capacitance only.
 
 .. image:: layout.png
 

@@ -393,6 +393,10 @@ The review of the plan to mend the circuit forced vcp from a source at the skewe
      - medium
      - The layout script draws every new device at its netlist size. A resistor_sizes row in signoff/eisel_core.toml counts every extracted unit by model, width, length and body net against the schematic, and its planted fault draws RCS at 30.2 um. The LVS limit stands in signoff/pending as a tool row.
      - resistor_sizes row and its fault; tests/test_resistors.py
+   * - IREF at 90 or 110 uA took the readings out of the training range at ss_hot and ff_cold, the tester's tolerance on IREF was not stated, and the crossings set one IREF for the reading and for operation, so the sensor was never read at the tester's IREF with the core run at the far end of the SoC's +-10%.
+     - medium
+     - The trim bench reads the sensor at the tester's IREF (corner parameter tester_iref) and runs the picked code and the RF figures at the operating IREF (iref). A sweep of the tester's IREF at the four locked corners sets its tolerance at 99 to 103 uA. The eight pairings of those ends with 90 and 110 uA at ss_hot and ff_cold keep every reading in range, and miss the model gain error (0.537 and 0.809 dB at ss_hot with 90 uA) and the balance (1.533 and 1.547 dB at ff_cold with 110 uA).
+     - benches/tester_iref.toml; make crossings; signoff/pending
    * - smallest_margin keyed on value instead of counted_deg would read a gain margin of 160.7 degrees at ss_hot, and both known answers order the margins the same way by either field.
      - medium
      - A known answer with a loop that never reaches 0 dB (counted as 160 degrees by its 3.1 dB gain margin) beside one with a 64 degree phase margin.

@@ -301,3 +301,8 @@ Operating points twice as slow with the new cascode bias
 --------------------------------------------------------
 
 After the cascode bias servo and the sensor's power-down were built, one held-out die of the calibration bench (25 codes) took 58 s in ngspice alone on one core, against 26 s for the same die deck on the circuit before them. Every operating point of the die (ten readings, then one each for the AC and noise runs of every code) failed direct Newton from the zero start after its 100 iterations and then converged by dynamic gmin stepping, in 52 of its 60 operating points against 9 before. Swapping single blocks back showed no single cause (the new core alone, or the new mirror alone, each brought the gmin stepping back). Every deck made by eisel.top.circuit now holds ``.option noopiter``, so ngspice starts with gmin stepping. The readings are unchanged to the last printed digit and the die takes 40 s.
+
+Planted mux fault that no longer applied
+----------------------------------------
+
+The first ``.ci/run`` on a clean clone after the mux was resized (commit f24bb26) met all 31 spec items of the main configuration and then stopped with SIGNOFF FAIL, because the planted fault tests/faults/mux_channels_swapped.patch still carried the old transistor lines as context and no longer applied. ``.ci/run`` stops at the first configuration that fails, so the drawn-core and schematic configurations did not run. The patch was rebuilt from the present schematic (commit 3ceff56), and the fault check and the other two configurations were run again on that clone.

@@ -18,36 +18,36 @@ The core is a noise-cancelling common-gate, common-source balun. Branch N is a c
 
 ## Results
 
-The figures below come from `signoff run signoff/eisel.toml` in `.ci/run` on a clean clone of commit 070024d (later commits change only documents), with the core extracted from its layout (capacitance only, no wire resistance) and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). Rows marked schematic come from `signoff run signoff/eisel_schematic.toml` in the same run, because their benches probe inside the core. That configuration also holds fs at -40 C and 1.62 V and ff at 85 C and 1.98 V, where two of its rows miss and stand in signoff/pending, so it ends SIGNOFF OPEN. The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample. The model's rows come from the calibration bench at tt on the extracted core.
+The rows marked f24bb26 come from runs at the circuit of commit f24bb26: the trim bench at the four locked corners in `make plots`, the calibration bench in `make model`, `make mismatch`, and `signoff sim signoff/eisel_schematic.toml` with the headroom, loops and sensor benches at the nine corners of the schematic configuration, all outside CI on this machine. The other rows are still from `signoff run signoff/eisel.toml` in `.ci/run` on a clean clone of commit 070024d, before the cascode bias servo and the power-down were built, with the core extracted from its layout (capacitance only, no wire resistance) and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). A `.ci/run` on a clean clone of f24bb26 met all 31 spec items of the main configuration, but its figures were not kept, and it stopped at the planted mux fault, whose patch no longer applied to the resized mux (see Status below). The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample.
 
 | row | limit | tt | worst over the corners | source |
 |---|---|---|---|---|
-| transducer gain at 1 GHz | at least 13 dB | 20.30 dB | 19.01 dB (ss_hot) | extracted, trim bench |
-| NF at 1 GHz, from .noise | at most 5 dB | 2.97 dB | 4.00 dB (ss_hot) | extracted, trim bench |
-| S11, 0.1 to 1 GHz | at most -7 dB | -21.0 dB | -15.1 dB (ff_cold) | extracted, trim bench |
-| power, sensor off | at most 20 mW | 9.61 mW | | extracted, trim bench |
+| transducer gain at 1 GHz | at least 13 dB | 20.28 dB | 18.96 dB (ss_hot) | extracted, trim bench, f24bb26 |
+| NF at 1 GHz, from .noise | at most 5 dB | 2.99 dB | 4.01 dB (ss_hot) | extracted, trim bench, f24bb26 |
+| S11, 0.1 to 1 GHz | at most -7 dB | -20.8 dB | -14.3 dB (ff_cold) | extracted, trim bench, f24bb26 |
+| power, sensor off | at most 20 mW | 10.17 mW | 11.63 mW (ff_cold) | extracted, trim bench, f24bb26 |
 | gain, NF, S11 over 8 mismatch samples (worst) | as above | 20.12 dB, 3.02 dB, -19.7 dB | | extracted, trim bench |
-| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.151 | | model, calibration bench |
-| held-out dies that also pass with the picked code | at least 90% | 100% | | model, calibration bench |
-| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.296 dB | | model, calibration bench |
+| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.151 | | model, calibration bench, f24bb26 (make model) |
+| held-out dies that also pass with the picked code | at least 90% | 100% | | model, calibration bench, f24bb26 (make model) |
+| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.314 dB | | model, calibration bench, f24bb26 (make model) |
 | whole circuit in transient, gain at 1 GHz | at least 13 dB | 20.29 dB | 19.00 dB (ss_hot) | extracted, top bench |
 | stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.199 | 1.179 (ss_hot) | extracted, stability bench |
 | start-up after a 1 us ramp | at most 5 us | 1.46 us | 2.21 us (ff_cold) | extracted, startup bench |
 | IIP3 at 500 MHz (stretch) | at least -8 dBm | -5.60 dBm | | extracted, iip3 bench |
 | drawn core alone, gain at 1 GHz | at least 13 dB | 20.30 dB | 19.03 dB (ss_hot) | extracted, core bench (`signoff run signoff/eisel_core.toml`) |
 | readings inside the training range (own rows) | 1 at every corner and sample | 1 | 1 | extracted, trim bench |
-| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.039 dB | 0.136 dB (tt, mismatch sample 8) | model and extracted, trim bench |
-| NF target (own row) | at most 4.3 dB | 2.97 dB | 4.00 dB (ss_hot) | extracted, trim bench |
-| output amplitude imbalance at 1 GHz (own row) | at most 1.5 dB | 0.58 dB | 1.09 dB (ss_hot) | extracted, trim bench |
-| output phase error at 1 GHz (own row) | at most 10 degrees | 7.0 degrees | 8.6 degrees (ss_cold) | extracted, trim bench |
+| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.023 dB | 0.335 dB (tt, mismatch sample 96 of make mismatch) | model and extracted, trim bench, f24bb26 |
+| NF target (own row) | at most 4.3 dB | 2.99 dB | 4.01 dB (ss_hot) | extracted, trim bench, f24bb26 |
+| output amplitude imbalance at 1 GHz (own row) | at most 1.5 dB | 0.44 dB | 1.38 dB (ff_cold) | extracted, trim bench, f24bb26 |
+| output phase error at 1 GHz (own row) | at most 10 degrees | 6.9 degrees | 8.6 degrees (ss_cold) | extracted, trim bench, f24bb26 |
 | feedback trim direction through the logic (own row) | span at least 1.5 | 1.86 | 1.85 (ss_hot) | extracted, top bench |
 | feedback bank ratio of each RF code to code 2 through the logic (own row) | at most 2% | 0.23% | 0.83% (ss_hot) | extracted, top bench |
 | stability, mu from 1 kHz to 10 MHz (own row) | at least 1 | 1.195 | 1.176 (ss_hot) | extracted, stability bench |
-| smallest loop phase margin, codes 0, 2, 4 (own row) | at least 45 degrees | 70.9 degrees | 65.8 degrees (ss_hot) | schematic, loops bench |
-| smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.195 V | 0.057 V (ff, 85 C, 1.98 V), open, and 0.112 V (ss_hot) at the locked corners | schematic, headroom bench |
+| smallest loop phase margin, codes 0, 2, 4, with the cascode bias servos (own row) | at least 45 degrees | 63.2 degrees | 56.5 degrees (ss_hot, the sensor's servo), nine corners | schematic, loops bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
+| smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.204 V | 0.108 V (fs, -40 C, 1.62 V), nine corners | schematic, headroom bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
 | feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
-| current that SENSE_EN low leaves in the sensor, mirror and mux (own row) | at most 1 uA | 0.032 uA | 5.51 uA (ff, 85 C, 1.98 V), open, and 0.078 uA (ss_hot) at the locked corners | schematic, sensor bench |
-| sensor node against its core node (own row) | at most 20 mV | 9.0 mV | 12.8 mV (ff, 85 C, 1.98 V) | schematic, sensor bench |
+| current that SENSE_EN low leaves in the sensor, mirror and mux (own row) | at most 1 uA | 0.004 uA | 0.382 uA (ff, 85 C, 1.98 V), nine corners | schematic, sensor bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
+| sensor node against its core node (own row) | at most 20 mV | 13.6 mV | 15.4 mV (sf, -40 C, 1.62 V), nine corners | schematic, sensor bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
 | eisel_ctrl against its reference, RTL and gate netlist, 2048 vectors (every word of the 11 input bits) | no failure | 0 failures | | logic bench, Icarus |
 | output bits still unknown once the inputs are driven, RTL and gate netlist | none | 0 | | logic bench, Icarus |
 | eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
@@ -83,16 +83,18 @@ The first builds everything and signs it off, and the second runs the tests of t
 
 One bench at one corner is run with `signoff sim signoff/eisel.toml BENCH --corner tt`.
 
-The calibration bench is the longest part of CI. Its cost was measured die by die, and the bench prints it on every run:
+The calibration bench is the longest part of CI. Its cost was measured die by die, and the bench prints it on every run. The figures are from `make model` under `taskset -c 2-7` (six workers) at commit f24bb26:
 
-| dies | codes each | one die, median, two workers | one die, median, six workers | worker-seconds, six workers |
-|---|---|---|---|---|
-| 60 held-out | 25 | 18.4 s | 19.1 s | 1220 |
-| 500 training and 15 kit-corner | 5 | 7.7 s | 8.2 s | 4281 |
+| dies | codes each | one die, median | worker-seconds |
+|---|---|---|---|
+| 60 held-out | 25 | 65.6 s | 4041 |
+| 500 training and 15 kit-corner | 5 | 24.8 s | 13114 |
 
-About 5 s of each die is the netlist and the ten operating points of the readout, and each code adds about 0.5 s (two operating points, a 21-point AC sweep and one noise point). The two-worker column is from `taskset -c 0,1 signoff sim signoff/eisel.toml calibration --corner tt` at commit 90cc2d5, which the bench's former 30-minute limit stopped after all 60 held-out dies and 310 training dies, so the whole bench on two cores is projected at about 43 minutes. The six-worker column is from `make model` under `taskset -c 2-7` at commit ac6bab7 (920 s of wall time). The kit-corner dies now take five codes instead of 25, because only the held-out dies are scored at every code, and the bench sizes its pool from the cores that it may use. Its limit in signoff/eisel.toml is 90 minutes, about twice the two-core time, because in CI it shares those cores with the other benches.
+The two medians fit about 15 s for the netlist and the ten operating points of the readout and about 2 s for each code (two operating points, a 21-point AC sweep and one noise point). The whole bench took 2870 s of wall time. Since the cascode bias servo went in, most operating points fail direct Newton iteration and converge by gmin stepping, which made a die about 1.5 times dearer on one idle core even with ``.option noopiter`` (design failures, section Operating points twice as slow with the new cascode bias), and six workers share the memory bandwidth. On two cores the same 17155 worker-seconds would take about 140 minutes, over the bench's 90-minute limit in signoff/eisel.toml, so CI now needs more cores than two. That was not run on two cores.
 
-`.ci/run` on a clean clone with an empty HOME took 3585 s (60 minutes) under `taskset -c 0,1` at commit 4b2e57b, of which the calibration bench took 3282 s (55 minutes) on two workers, and 1331 s (22 minutes) under `taskset -c 2-7` at commit 070024d. The two runs overlapped on disjoint cores. Both ended SIGNOFF PASS for the main and drawn-core configurations and SIGNOFF OPEN for the schematic one, whose misses stand in signoff/pending.
+### Status
+
+`.ci/run` on a clean clone of commit f24bb26 with an empty HOME (next to ../shared, so the lock was compared) took 2820 s on this machine's 8 cores. It installed the packages into .venv, built everything, passed 554 tests, and in `signoff run signoff/eisel.toml` passed the lock and all 31 spec items, and then failed the faults check, because the planted mux fault's patch no longer applied to the resized mux. Being the first configuration, its failure stopped the script. Commit 3ceff56 rebuilt the patch. The drawn-core and schematic configurations were then run alone on that clone at 3ceff56, and both ended SIGNOFF PASS, the schematic one with all five of its rows met at nine corners. The main configuration's faults check was not rerun, because its clean run repeats the whole 47-minute main run, so `.ci/run` as a whole has not yet passed on these commits.
 
 Runs outside CI, whose results are committed:
 
@@ -103,7 +105,7 @@ Runs outside CI, whose results are committed:
 | make mismatch | doc/mismatch.csv, the trim bench over 100 fixed-seed mismatch samples at tt, extracted |
 | make spread | doc/spread.csv, the die machinery's checks and 30 dies at tt, extracted |
 | make crossings | doc/crossings.csv, the corner crossings below |
-| make plots | doc/curves.png from fresh trim runs, doc/calibration.png from a fresh calibration run, doc/trim_map.png from doc/trim_map.csv, and doc/layout.png |
+| make plots | doc/curves.png from fresh trim runs, doc/calibration.png from the calibration run that make model left (it refuses to run without one that trained model/network.txt), doc/trim_map.png from doc/trim_map.csv, and doc/layout.png |
 
 ## Layout of the repository
 
@@ -126,7 +128,7 @@ Runs outside CI, whose results are committed:
 
 | bench | configuration | prints |
 |---|---|---|
-| trim | main, schematic | the ten sensor voltages at 27 C and 1.8 V, readings_in_range and range_margin_mv (the smallest distance of any reading inside its training range widened by 1 mV), the code that the committed network picks, the model's gain error at the test condition with that code, then gain_db, nf_db, s11_db, the output balance, power_mw and each device's part of the noise factor at the corner |
+| trim | main, schematic | the ten sensor voltages at 27 C and 1.8 V at the tester's IREF (corner parameter tester_iref, 100 uA otherwise), readings_in_range and range_margin_mv (the smallest distance of any reading inside its training range widened by 1 mV), the code that the committed network picks, the model's gain error at the test condition with that code, then, at the operating IREF (parameter iref), gain_db, nf_db, s11_db, the output balance, power_mw and each device's part of the noise factor at the corner |
 | calibration | main, tt | 500 training dies and 15 kit-corner dies (tt, ss, ff, fs and sf, each with nominal, high and low passives) at five codes and 60 held-out dies at 25 codes, each die's cost, the retrained network, fom_gain, pick_pass_pct and gain_error_db (the worse of the retrained and the committed network), each network's figures, the FoM at each code and a codes-only FoM |
 | top | main | gain_db of the whole circuit in transient with a -40 dBm tone; the feedback bank at all five RF codes set through the logic, as the span from code 0 to 4 and the largest error of a code's ratio to code 2 (rf_step_error_pct) |
 | stability | main | mu_min over 10 MHz to 20 GHz and mu_min_below_band over 1 kHz to 10 MHz, at all 25 codes, with the mixer load on both outputs |
@@ -137,10 +139,10 @@ Runs outside CI, whose results are committed:
 | spread | main | the die machinery's own checks, then gain, NF and S11 over 30 dies and a linear fit of gain from the sensor; no row |
 | core | drawn core | gain_db of eisel_core alone into the mixer load |
 | resistors | drawn core | resistor_differences, the sizes (model, width, length, body net) whose unit count differs between the extracted core and the schematic, in each group of resistors between nets that both name |
-| loops | schematic | the phase or gain margin of the gm-boost, bank and self-bias loops at codes 0, 2 and 4 |
+| loops | schematic | the phase or gain margin of the gm-boost, bank and self-bias loops and of the cascode bias servo in the core and in the sensor, at codes 0, 2 and 4 with the sensor on |
 | headroom | schematic | each core and sensor transistor's margin above saturation at bias codes 0, 2 and 4 |
 | rf_bank | schematic | rf_step_error_pct, the feedback bank at each code against code 2 |
-| sensor | schematic | each sensor node beside its core node, and the sensor's current with SENSE_EN low from a transient |
+| sensor | schematic | each sensor node beside its core node, and the current with SENSE_EN low from a transient, in all and by path (the sensor's VDD pin, its strings through the header, MPOFF, the mux and the mirror) |
 | trim_map | main | gain, NF and S11 at all 25 codes; no row, run by make trim-map |
 | flow | main, once | drc_violations after detailed routing, the worst of setup and hold slack of eisel_ctrl at the slow and fast Liberty corners, each timed alone on the routed block, and the failures and unknown outputs of the logic bench's two testbenches on the routed netlist (6_final.v) |
 
@@ -152,18 +154,18 @@ Runs outside CI, whose results are committed:
 | tests/faults/mux_channels_swapped.patch | main | mux channels 7 and 8 wired to each other's sensor nodes | readings_in_range row |
 | tests/faults/rf_rows_swapped.patch | main | RF codes 1 and 3 swapped in the decoder's table | logic_bench row |
 | tests/faults/cfb_plates_swapped.patch | drawn core | CFB's plates swapped in the layout script | LVS |
+| tests/faults/rcs_drawn_long.patch | drawn core | RCS drawn at 30.2 um against 30 um, which LVS passes | resistor_sizes row |
 
 ## Crossing runs
 
-`make crossings` runs trim, top, stability and startup on the extracted core, and headroom, loops, rf_bank and sensor on the schematic, once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, typical transistors with high and with low passives, the kit's fs and sf files at -40 C and at 85 C with 1.62 V, and fast and hot at 1.98 V. The trim bench applies the code that the committed network picks. The same target runs the trim bench alone with IREF at 90 and 110 uA at ss_hot and ff_cold.
+`make crossings` runs trim, top, stability and startup on the extracted core once, outside CI, at the crossings that the locked corners leave out, and writes doc/crossings.csv. Slow and cold is the locked ss_cold. The crossings are fast and hot at 1.62 V with low and with high passives, slow and cold with low passives, fast and cold with low passives, typical transistors with high and with low passives, the kit's fs and sf files at -40 C and at 85 C with 1.62 V, and fast and hot at 1.98 V. The schematic benches (headroom, loops, rf_bank and sensor) run at the six passive crossings, because the schematic configuration judges the other five in CI. The trim bench applies the code that the committed network picks. The same target runs the trim bench alone at ss_hot and ff_cold at the eight pairings of the tester's IREF at 99 and 103 uA (the ends of its tolerance, datasheet section Test procedure) with the operating IREF at 90 and 110 uA.
 
-In the run at commit 4b2e57b, over the eleven crossings, gain is 18.7 to 20.8 dB, NF 2.26 to 3.93 dB, S11 at most -14.2 dB, mu at least 1.177 (1 kHz to 20 GHz), start-up at most 1.78 us, the phase error at most 8.1 degrees, the loop margin at least 68.2 degrees, the bank's step error at most 0.88% (schematic) and 0.76% through the logic, and the sensor's tracking at most 12.8 mV. Every reading lies in the training range, and the model's gain error is at most 0.12 dB. The stability bench at fast and hot with high passives was stopped by the kernel for lack of memory (ngspice holds about 3.6 GB there, and the machine also ran make mismatch and a CI run), and was rerun alone (its figure is in this paragraph, not in doc/crossings.csv). Four own rows miss, and each stands in signoff/pending:
+In the run at commit f24bb26, over the eleven crossings, gain is 18.7 to 20.8 dB, NF 2.26 to 3.94 dB, S11 at most -13.8 dB, start-up at most 1.60 us, the phase error at most 8.0 degrees, the bank's step error at most 0.75% through the logic, and the model's gain error at most 0.28 dB, with every reading in the training range. At the six passive crossings on the schematic, headroom is at least 0.139 V, the loop margin at least 59.7 degrees, the bank's step error at most 0.88%, the sensor's off current at most 0.46 uA and its tracking at most 14.1 mV. The stability bench ran at four crossings, with mu at least 1.181 from 10 MHz to 20 GHz and 1.177 from 1 kHz to 10 MHz (both at fs, 85 C). At the other seven the kernel stopped it for lack of memory (ngspice holds about 3.6 GB there, and make mismatch ran beside it), and it was not rerun. At the eight IREF pairings every reading stays in range, gain is at least 18.6 dB and NF at most 4.17 dB. Three own rows miss, and each stands in signoff/pending:
 
-- Headroom is 0.060 V at fs, -40 C and 0.057 V at ff, 85 C, 1.98 V, against 0.1 V (schematic).
-- The sensor draws 1.415 uA with SENSE_EN low at ff, 85 C, 1.98 V, against 1 uA (schematic).
-- The amplitude imbalance is 1.60 dB at fast and cold with low passives, against 1.5 dB (extracted).
-- readings_in_range is 0 at three of the four IREF crossings, where the readings leave the training range by up to 12.6 mV beyond its 1 mV margin (extracted). The RF rows hold at both ends of IREF's tolerance.
+- The amplitude imbalance is 2.00 dB at fast and cold with low passives, against 1.5 dB (extracted).
+- The model's gain error is 0.537 and 0.809 dB at ss_hot with the operating IREF at 90 uA, because the network predicts the die at 100 uA (extracted).
+- The amplitude imbalance is 1.533 and 1.547 dB at ff_cold with the operating IREF at 110 uA (extracted).
 
 ## Not done yet
 
-Every row of the specification is built. The open items stand in signoff/pending: the headroom and the sensor's off current at the two crossings that the schematic configuration now holds, the balance crossing, the IREF crossings' readings, and two of 100 mismatch samples at tt that read outside the training range (make mismatch). A cascode bias that follows one threshold and a sensor power-down that holds no node against the idle mux are the circuit changes that these need, and both change the drawn core.
+Every row of the specification is built. The open items stand in signoff/pending: the balance crossing at fast and cold with low passives, the model's gain error and the balance at two of the eight IREF pairings, and the tool row for LVS, which passes a resistor drawn in another count of units or within 1% of its length (the resistor_sizes row of the drawn core stands in). The drawn core is the present table-driven script with the new devices added, and its redraw is the next step.
