@@ -417,3 +417,7 @@ The review of the plan to mend the circuit forced vcp from a source at the skewe
      - medium
      - The README's two commands and .ci/run install into .venv in the checkout, from a requirements.txt that pins the versions that CI ran.
      - .ci/run on a clean clone
+   * - The iip3 bench read the intercept at -25 dBm a tone, where IM3 grew 2.4 dB a dB, so the stretch row printed as met.
+     - medium
+     - Read at -40 dBm, growth checked at -45 dBm, step halved.
+     - iip3_im3_growth and iip3_step rows; tests/test_benches.py

@@ -74,7 +74,7 @@ In a mux check run while designing (not kept), a sensor node with 20 kohm of sou
 IIP3 fell with the gain
 -----------------------
 
-IIP3 at 500 MHz was -2.2 dBm with the first core and is -7.6 dBm now, as the gain rose from 20 to 22.7 dB with the larger RLN. It is the stretch row and gates nothing.
+IIP3 at 500 MHz, then read at -25 dBm a tone, fell from -2.2 dBm with the first core to -7.6 dBm as the gain rose from 20 to 22.7 dB with the larger RLN. It is the stretch row and gates nothing.
 
 Stability figure read the bench's own output returns
 ----------------------------------------------------
@@ -182,7 +182,7 @@ The rf_step row (at most 2%) was open at 2.3% at tt, 4.5% at ss_hot and 7.1% at 
 Uneven margins
 --------------
 
-The first cut had 22.6 dB of gain against 13, while NF reached 4.67 dB at ss_hot with codes 0/0, S11 was -8.05 dB at ff_cold with codes 4/0, and IIP3 was -7.3 dBm against the -8 dBm stretch row. Branch N now carries 4.8 mA (9.6 mW at tt), RLN is 116 ohm and CLN 29 pF. In the sign-off run the nominal gain is 19.5 to 22.0 dB and NF 1.92 to 3.70 dB at the four corners, and IIP3 is -5.27 dBm at tt (`signoff sim signoff/eisel.toml iip3 --corner tt`). Over bias and RF codes 0, 2 and 4 the worst S11 is -10.7 dB (ff_cold, codes 4/0) and the lowest gain 17.65 dB (ss_hot, codes 0/0). NF at ss_hot with codes 0/0 is still 4.48 dB, above the 4.3 dB kept for the nominal code.
+The first cut had 22.6 dB of gain against 13, while NF reached 4.67 dB at ss_hot with codes 0/0, S11 was -8.05 dB at ff_cold with codes 4/0, and IIP3 was -7.3 dBm against the -8 dBm stretch row. Branch N now carries 4.8 mA (9.6 mW at tt), RLN is 116 ohm and CLN 29 pF. In the sign-off run the nominal gain is 19.5 to 22.0 dB and NF 1.92 to 3.70 dB at the four corners, and IIP3 was -5.27 dBm at tt, read at -25 dBm a tone (`signoff sim signoff/eisel.toml iip3 --corner tt`). Over bias and RF codes 0, 2 and 4 the worst S11 is -10.7 dB (ff_cold, codes 4/0) and the lowest gain 17.65 dB (ss_hot, codes 0/0). NF at ss_hot with codes 0/0 is still 4.48 dB, above the 4.3 dB kept for the nominal code.
 
 Lone via pads on the stacks' middle straps
 ------------------------------------------

@@ -30,12 +30,25 @@ def tone_amplitudes(t, v, freqs, points=None):
                      for f in np.atleast_1d(freqs)])
 
 
+def mean_power_db(amplitudes):
+    power = np.mean(np.asarray(amplitudes, float)**2)
+    if not (np.isfinite(power) and power > 0):
+        raise ValueError("tone amplitudes must be finite and not all zero")
+    return 10 * np.log10(power)
+
+
 def iip3_dbm(p_in_dbm_per_tone, a_fund, a_im3):
-    fund_lower, fund_upper = a_fund
-    im3_lower, im3_upper = a_im3
-    p_fund_db = 10 * np.log10((fund_lower**2 + fund_upper**2) / 2)
-    p_im3_db = 10 * np.log10((im3_lower**2 + im3_upper**2) / 2)
-    return p_in_dbm_per_tone + (p_fund_db - p_im3_db) / 2
+    return p_in_dbm_per_tone + (mean_power_db(a_fund) - mean_power_db(a_im3)) / 2
+
+
+def im3_growth(level_dbm, products, other_level_dbm, other_products):
+    """dB of third-order product power gained per dB of tone power between two tone levels.
+
+    It is 3 where the intercept is read in the small-signal region.
+    """
+    if level_dbm == other_level_dbm:
+        raise ValueError("the two tone levels must differ")
+    return (mean_power_db(products) - mean_power_db(other_products)) / (level_dbm - other_level_dbm)
 
 
 def intermodulation(time, v_plus, v_minus, tones, start):
@@ -55,7 +68,7 @@ def intermodulation(time, v_plus, v_minus, tones, start):
     return fundamental, products
 
 
-# BENCH SOURCE AND FIGURES
+# BENCH SOURCE
 def tone_sources(source, node, pin_dbm_per_tone, tones):
     """Two sine sources in series from ground to node, each making pin_dbm_per_tone available into 50 ohm.
 
@@ -65,10 +78,3 @@ def tone_sources(source, node, pin_dbm_per_tone, tones):
     emf = source_emf(pin_dbm_per_tone)
     return (f"{source} {node} 0 dc 0 sin(0 {emf:.6g} {lower:g})\n"
             f"{source}2 {node}2 {node} sin(0 {emf:.6g} {upper:g})")
-
-
-def two_tone_figures(time, v_plus, v_minus, tones, start, pin_dbm_per_tone):
-    """Mean tone amplitude in mV, mean product in uV and IIP3 in dBm of the differential output."""
-    fundamental, products = intermodulation(time, v_plus, v_minus, tones, start)
-    return {"fundamental_mv": float(fundamental.mean() * 1e3), "im3_uv": float(products.mean() * 1e6),
-            "iip3_dbm": float(iip3_dbm(pin_dbm_per_tone, fundamental, products))}

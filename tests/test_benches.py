@@ -101,22 +101,56 @@ def sweep(points, start, stop):
 
 
 # TWO TONES
-def test_iip3_bench_reads_the_iip3_of_a_cubic(corner_folder, monkeypatch, capsys):
-    a1, a3 = 10.0, -20.0
+def cubic_transient(a1, a3, a5=0.0, step_scale=False):
+    """A stand-in transient of a1 x + a3 x^3 + a5 x^5, where a3 may scale with the time step."""
 
     def transient(stand_in, words):
         tones = [(float(emf), float(frequency)) for emf, frequency in re.findall(r"sin\(0 (\S+) (\S+)\)", stand_in.deck)]
-        time = np.arange(0, float(words[2]), 10e-12)
+        step, stop = float(words[1]), float(words[2])
+        # ngspice ends on the stop time, so the record holds whole cycles
+        time = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
         # the matched input sees half of each EMF
         x = sum(emf / 2 * np.sin(2 * np.pi * frequency * time) for emf, frequency in tones)
-        y = a1 * x + a3 * x**3
+        cubic = a3 * step / 10e-12 if step_scale else a3
+        y = a1 * x + cubic * x**3 + a5 * x**5
         return "Transient Analysis", {"time": time, "v(outp)": 0.9 + y / 2, "v(outn)": 0.9 - y / 2}
 
-    figures = run_bench("iip3", StandIn({"tran": transient}), monkeypatch, capsys)
+    return transient
+
+
+def test_iip3_bench_reads_the_iip3_of_a_cubic(corner_folder, monkeypatch, capsys):
+    monkeypatch.setenv("EISEL_WORKERS", "1")
+    # an intercept near -10 dBm, as the core's, keeps the products far above the analysis' own floor
+    a1, a3 = 10.0, -1500.0
+    stand_in = StandIn({"tran": cubic_transient(a1, a3)})
+    figures = run_bench("iip3", stand_in, monkeypatch, capsys)
     # the input amplitude of each tone at which IM3 would meet the tone
     iip3_amplitude = np.sqrt(4 / 3 * abs(a1 / a3))
     assert figures["iip3_dbm"] == pytest.approx(10 * np.log10(iip3_amplitude**2 / 100 / 1e-3), abs=0.05)
-    assert figures["fundamental_mv"] == pytest.approx(1e3 * a1 * rf.source_emf(-25.0) / 2, rel=0.01)
+    assert figures["iip3_lower_level_dbm"] == pytest.approx(figures["iip3_dbm"], abs=0.05)
+    assert figures["fundamental_mv"] == pytest.approx(1e3 * a1 * rf.source_emf(-40.0) / 2, rel=0.01)
+    assert figures["im3_growth"] == pytest.approx(3.0, abs=0.01)
+    assert figures["iip3_half_step_change_db"] == pytest.approx(0.0, abs=1e-9)
+
+    # three runs: -40 dBm a tone, 5 dB lower, and -40 dBm at half the step
+    levels = [float(re.search(r"sin\(0 (\S+) ", deck).group(1)) for deck in stand_in.decks]
+    steps = [float(re.search(r"(?m)^tran (\S+) ", deck).group(1)) for deck in stand_in.decks]
+    assert levels == pytest.approx([rf.source_emf(-40.0), rf.source_emf(-45.0), rf.source_emf(-40.0)], rel=1e-5)
+    assert steps == pytest.approx([10e-12, 10e-12, 5e-12])
+
+
+def test_iip3_bench_shows_im3_that_grows_five_to_one(corner_folder, monkeypatch, capsys):
+    # a fifth-order term alone makes products that grow 5 dB per dB, so the growth row fails
+    monkeypatch.setenv("EISEL_WORKERS", "1")
+    figures = run_bench("iip3", StandIn({"tran": cubic_transient(10.0, 0.0, a5=-1e8)}), monkeypatch, capsys)
+    assert figures["im3_growth"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_iip3_bench_shows_a_step_that_moves_the_intercept(corner_folder, monkeypatch, capsys):
+    # the cubic term halves with the step, which lifts the intercept by 10 log10(2) dB
+    monkeypatch.setenv("EISEL_WORKERS", "1")
+    figures = run_bench("iip3", StandIn({"tran": cubic_transient(10.0, -1500.0, step_scale=True)}), monkeypatch, capsys)
+    assert figures["iip3_half_step_change_db"] == pytest.approx(10 * np.log10(2), abs=0.02)
 
 
 def test_iip3_bench_records_after_the_gain_has_settled(corner_folder, monkeypatch, capsys):
@@ -124,9 +158,11 @@ def test_iip3_bench_records_after_the_gain_has_settled(corner_folder, monkeypatc
     stand_in = (CASES / "iip3_start_up.spice").read_text()
     monkeypatch.setattr(top, "circuit", lambda corner, title, **options: stand_in)
     figures = run_bench("iip3", ngspice.run, monkeypatch, capsys)
-    iip3_amplitude = np.sqrt(4 / 3 * 10 / 20)
+    iip3_amplitude = np.sqrt(4 / 3 * 10 / 1500)
     assert figures["iip3_dbm"] == pytest.approx(10 * np.log10(iip3_amplitude**2 / 100 / 1e-3), abs=0.1)
-    assert figures["fundamental_mv"] == pytest.approx(1e3 * 10 * rf.source_emf(-25.0) / 2, rel=0.01)
+    assert figures["fundamental_mv"] == pytest.approx(1e3 * 10 * rf.source_emf(-40.0) / 2, rel=0.01)
+    # from 3 ns the growth reads 1.9
+    assert figures["im3_growth"] == pytest.approx(3.0, abs=0.05)
 
 
 # START-UP

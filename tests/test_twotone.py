@@ -60,18 +60,33 @@ def test_intermodulation_reads_the_differential_output_after_the_start():
     np.testing.assert_allclose(products, [1e-4, 3e-4], rtol=2e-2)
 
 
-def test_two_tone_figures_in_mv_uv_and_dbm():
-    t = uneven_time(10e-6, 40000, seed=3)
-    x = 0.01 * np.cos(2 * np.pi * F1 * t) + 0.01 * np.cos(2 * np.pi * F2 * t) + 1e-4 * np.cos(2 * np.pi * (2 * F1 - F2) * t) \
-        + 3e-4 * np.cos(2 * np.pi * (2 * F2 - F1) * t)
-    figures = twotone.two_tone_figures(t, 0.9 + x / 2, 0.9 - x / 2, (F1, F2), 1e-6, -25.0)
-    assert figures["fundamental_mv"] == pytest.approx(10.0, rel=2e-3)
-    assert figures["im3_uv"] == pytest.approx(200.0, rel=2e-2)
-    # products of 1e-4 and 3e-4 average to a power of 5e-8 against 1e-4 for the tones
-    assert figures["iip3_dbm"] == pytest.approx(-25.0 + 10 * np.log10(1e-4 / 5e-8) / 2, abs=0.05)
+def test_im3_growth_of_a_cubic_is_three():
+    t = uneven_time(10e-6, 40000, seed=5)
+    products = {}
+    for level, amplitude in ((-40.0, 0.01), (-45.0, 0.01 * 10**(-5 / 20))):
+        x = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+        products[level] = tone_amplitudes(t, 10 * x - 20 * x**3, [2 * F1 - F2, 2 * F2 - F1])
+    assert twotone.im3_growth(-40.0, products[-40.0], -45.0, products[-45.0]) == pytest.approx(3.0, abs=0.01)
+    # the levels may come in either order
+    assert twotone.im3_growth(-45.0, products[-45.0], -40.0, products[-40.0]) == pytest.approx(3.0, abs=0.01)
 
 
-@pytest.mark.parametrize("pin_dbm", [-25.0, -10.0])
+def test_im3_growth_sees_a_factor_of_two_and_a_swap():
+    # products of 1 and 2 uV over 5 dB of tone power grow 6.02 / 5 dB per dB
+    assert twotone.im3_growth(-40.0, (2e-6, 2e-6), -45.0, (1e-6, 1e-6)) == pytest.approx(20 * np.log10(2) / 5, abs=1e-9)
+    assert twotone.im3_growth(-40.0, (1e-6, 1e-6), -45.0, (2e-6, 2e-6)) == pytest.approx(-20 * np.log10(2) / 5, abs=1e-9)
+
+
+def test_im3_growth_needs_two_levels_and_products():
+    with pytest.raises(ValueError):
+        twotone.im3_growth(-40.0, (1e-6, 1e-6), -40.0, (2e-6, 2e-6))
+    with pytest.raises(ValueError):
+        twotone.im3_growth(-40.0, (0.0, 0.0), -45.0, (2e-6, 2e-6))
+    with pytest.raises(ValueError):
+        twotone.im3_growth(-40.0, (np.nan, 1e-6), -45.0, (2e-6, 2e-6))
+
+
+@pytest.mark.parametrize("pin_dbm", [-45.0, -40.0, -10.0])
 def test_each_tone_makes_the_stated_power_available(pin_dbm):
     text = twotone.tone_sources("vs", "src", pin_dbm, (490e6, 510e6))
     first, second = text.splitlines()
@@ -83,9 +98,9 @@ def test_each_tone_makes_the_stated_power_available(pin_dbm):
         assert dbm(emf / 2) == pytest.approx(pin_dbm, abs=1e-4)
 
 
-def test_the_bench_level_is_35_6_mv_of_emf_for_each_tone():
-    for line in twotone.tone_sources("vs", "src", -25.0, (490e6, 510e6)).splitlines():
-        assert float(line.split("sin(0 ")[1].split()[0]) == pytest.approx(0.0355656, rel=1e-5)
+def test_the_bench_level_is_6_32_mv_of_emf_for_each_tone():
+    for line in twotone.tone_sources("vs", "src", -40.0, (490e6, 510e6)).splitlines():
+        assert float(line.split("sin(0 ")[1].split()[0]) == pytest.approx(0.00632456, rel=1e-5)
 
 
 @pytest.mark.parametrize("at", [0, 1000, -1])

@@ -18,8 +18,8 @@ vs src 0 dc 0 ac 2
 rsrc src src_r 50
 rin src_r 0 50
 
-* OUTPUTS: 0.9 V PLUS AND MINUS HALF OF THE GAIN TIMES 10 X - 20 X^3
+* OUTPUTS: 0.9 V PLUS AND MINUS HALF OF THE GAIN TIMES 10 X - 1500 X^3
 bgain gain 0 v = 1 + 20 * exp(-time / 6e-9)
-bdiff diff 0 v = v(gain) * (10 * v(src_r) - 20 * v(src_r) * v(src_r) * v(src_r))
+bdiff diff 0 v = v(gain) * (10 * v(src_r) - 1500 * v(src_r) * v(src_r) * v(src_r))
 boutp outp 0 v = 0.9 + v(diff) / 2
 boutn outn 0 v = 0.9 - v(diff) / 2

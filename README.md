@@ -133,7 +133,7 @@ Runs outside CI, whose results are committed:
 | top | main | gain_db of the whole circuit in transient with a -40 dBm tone; the feedback bank at all five RF codes set through the logic, as the span from code 0 to 4 and the largest error of a code's ratio to code 2 (rf_step_error_pct) |
 | stability | main | mu_min over 10 MHz to 20 GHz and mu_min_below_band over 1 kHz to 10 MHz, at all 25 codes, with the mixer load on both outputs |
 | startup | main | settle_us after a 1 us supply ramp, with the sensor on, against the operating point |
-| iip3 | main | iip3_dbm from a two-tone transient at 490 and 510 MHz |
+| iip3 | main | iip3_dbm from a two-tone transient at 490 and 510 MHz with -40 dBm a tone, iip3_lower_level_dbm and im3_growth (dB of IM3 per dB of tone power) from a second run at -45 dBm, and iip3_half_step_change_db, how far the intercept moves when a third run halves the 10 ps step |
 | kick | main | how fast a current kick at RFIN and OUTN dies, at codes 0 and 4; no row, run at ss_cold and ff_cold |
 | logic | main | failures of the RTL and the gate netlist against a reference over all 2048 words of the 11 input bits, counted as distinct words applied, and unknown_outputs, the output bits unknown at any instant from 1 ps after the inputs are driven from unknown; Icarus, no corner |
 | spread | main | the die machinery's own checks, then gain, NF and S11 over 30 dies and a linear fit of gain from the sensor; no row |
