@@ -21,7 +21,7 @@ Pins
      - 1.62 to 1.98 V
    * - RFIN
      - in
-     - RF input, 50 ohm source, DC block off chip; sits at about 0.32 V
+     - RF input, 50 ohm source, 1 nF DC block off chip; sits at about 0.32 V
    * - OUTP, OUTN
      - out
      - to the passive mixer through MIM caps (2.8 pF on OUTP, 7.3 pF on OUTN)
@@ -36,7 +36,7 @@ Pins
      - sensor power and mux channel; 10 to 15 select nothing
    * - SENSE_OUT
      - out
-     - test pin for a DC voltmeter; grounded when no channel is selected
+     - test pin, read into 1 Mohm with 10 pF; grounded when no channel is selected
 
 Trim codes
 ----------
@@ -87,7 +87,7 @@ We designed and judged Eisel with a passive mixer as its load. Each output drive
 - The trim, select and enable pins are static CMOS inputs of sky130_fd_sc_hd gates on VDD. The benches drive them to VSS or VDD through 1 kohm, and no other level was simulated.
 - The LNA core has no power-down of its own. With VDD and IREF present it draws its branch currents at any code. SENSE_EN powers down the sensor alone.
 - IREF must come from a reference on the SoC, within +-10% of 100 uA. The tester's IREF is a separate matter (see Test procedure). The trim bench reads the sensor at the tester's IREF and runs the RF figures at the operating IREF, and the crossings pair both ends of the tester's tolerance with both ends of +-10% at ss_hot and ff_cold (``make crossings``, extracted core).
-- RFIN needs a DC block off chip. RFIN sits at about 0.32 V.
+- RFIN needs a 1 nF DC block off chip, the value that every bench uses. The block charges through RFIN's DC resistance, and RFIN's level sets branch P's current through R_T, so a larger block holds RFIN and branch P's current off their operating point for longer after power-up, in proportion to its value. The start-up row holds for 1 nF. RFIN sits at about 0.32 V.
 - Eisel holds no ESD protection, no on-chip reference, no gain steps and no on-chip code search. The tester sets the codes.
 
 Test procedure
@@ -99,7 +99,7 @@ The tester works at 27 C and 1.8 V with IREF at 100 uA, -1% to +3% (99 to 103 uA
 - at ss_hot the gain error reaches 0.473 dB at 103 uA and 0.585 dB at 105 uA.
 
 1. Set SENSE_EN high and the trim pins to code 2.
-2. For each SENSE_SEL from 0 to 9, read SENSE_OUT with a DC voltmeter (the benches model it as 1 Mohm with 10 pF). The channels are RFIN_S, OUTP_S, OUTN_S, N1_S, P1_S, VBP_S, VBG_S, VCN_S, VCP_S and VR_S, in that order.
+2. For each SENSE_SEL from 0 to 9, read SENSE_OUT into 1 Mohm with 10 pF, the load that the network was trained with (a 1 Mohm resistor across a high-impedance voltmeter serves). The channels are RFIN_S, OUTP_S, OUTN_S, N1_S, P1_S, VBP_S, VBG_S, VCN_S, VCP_S and VR_S, in that order. Several sensor nodes have a high source resistance, so a meter of higher input resistance moves the readings by several mV and takes dies at the kit corners outside the training range.
 3. Run the network (eisel.model.pick with model/network.txt and the codes that doc/trim_map.csv keeps out). It returns the bias and RF codes, the smallest predicted margin in units of each network's held-out RMS error, and a flag that is false when any reading lies more than 1 mV outside its training range. Beyond the range the network extrapolates steeply (10 mV moves the predicted gain by 3 to 3.5 dB), so the margin is kept to 1 mV.
 4. Set BIAS_CODE and RF_CODE to the pick, and set SENSE_EN low, which powers the sensor down (at most 0.011 uA at the four locked corners and 0.382 uA at ff, 85 C, 1.98 V, schematic run at commit 3ceff56).
 
