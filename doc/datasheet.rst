@@ -5,7 +5,7 @@ Eisel is a wideband inductorless LNA for the receive path of a radio on SKY130. 
 
 A replica sensor beside the core copies its bias network and branches at DC. A production tester reads the sensor's ten node voltages through one test pin, a calibration network maps them to the gain, NF and S11 that each trim code would give, and the tester sets the codes. No RF measurement is made on the tester.
 
-The locked rows are judged on the extracted core (lna_core, rf_bank and replica_sensor drawn as one cell, eisel_core) with the bias mirror, the mux and the logic as schematics with estimated wire loads. Rows that probe inside the core run on the schematic. Every row of the RF tables is taken with the code that the committed network picks for that die. Each table names its run, and every run below is on the commit that holds this file.
+The locked rows are judged on the extracted core (lna_core, rf_bank and replica_sensor drawn as one cell, eisel_core) with the bias mirror, the mux and the logic as schematics with estimated wire loads. Rows that probe inside the core run on the schematic. Every row of the RF tables is taken with the code that the committed network picks for that die. Each table names its run and the commit that it ran on.
 
 Pins
 ----
@@ -108,7 +108,7 @@ A die whose flag is false, or whose best margin is negative, is reported rather 
 Results
 -------
 
-The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_schematic.toml`` (schematic run) and ``signoff run signoff/eisel_core.toml`` (core run), in ``.ci/run`` on a clean clone of commit 070024d, before the cascode bias servo, the sensor power-down and the resized mux and header of commit f24bb26. They have not yet been rerun in CI for f24bb26. The sections Power, Calibration, Trim map, Mismatch and process spread, Stability, Sensor, Headroom and Drawn core, and the README's results table, give the figures of runs at f24bb26 where they were made. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
+The figures come from ``.ci/run`` on a clean clone of commit 80a9644, which ran ``signoff run signoff/eisel.toml`` (main run), ``signoff run signoff/eisel_core.toml`` (core run) and ``signoff run signoff/eisel_schematic.toml`` (schematic run), and all three ended SIGNOFF PASS. The main run has the core extracted from its layout (capacitance only, no wire resistance) and the mirror, the mux and the logic as schematics with estimated wire loads, at the four locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, low R and C) and ff_cold (1.98 V, -40 C, high R and C). The schematic run adds the kit's fs and sf files at -40 C and 85 C with 1.62 V, and ff at 85 C and 1.98 V (ff_hot_hv). The margin is taken at the worst corner. The source column says whether a figure comes from the extracted core, the schematic or the calibration model.
 
 .. list-table::
    :header-rows: 1
@@ -121,33 +121,33 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - source, run
    * - gain at 1 GHz
      - at least 13 dB
-     - 20.30 dB
-     - 19.01 dB (ss_hot)
+     - 20.28 dB
+     - 18.96 dB (ss_hot)
      - 6.0 dB
      - extracted, main run, trim bench
    * - NF at 1 GHz, from .noise
      - at most 5 dB
-     - 2.97 dB
-     - 4.00 dB (ss_hot)
+     - 2.99 dB
+     - 4.01 dB (ss_hot)
      - 1.0 dB
      - extracted, main run, trim bench
    * - S11, 0.1 to 1 GHz
      - at most -7 dB
-     - -21.0 dB
-     - -15.1 dB (ff_cold)
-     - 8.1 dB
+     - -20.8 dB
+     - -14.3 dB (ff_cold)
+     - 7.3 dB
      - extracted, main run, trim bench
    * - gain, NF, S11 over 8 mismatch samples
      - as above, at tt
-     - 20.12 dB, 3.02 dB, -19.7 dB (worst)
+     - 20.15 dB, 3.03 dB, -18.8 dB (worst)
      -
-     - 7.1 dB, 2.0 dB, 12.7 dB
+     - 7.2 dB, 2.0 dB, 11.8 dB
      - extracted, main run, trim bench
    * - power, sensor off
      - at most 20 mW at tt
-     - 9.61 mW
+     - 10.17 mW
      -
-     - 10.4 mW
+     - 9.8 mW
      - extracted, main run, trim bench
    * - gain-prediction FoM, 60 held-out dies at 25 codes
      - at most 0.5
@@ -163,27 +163,27 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - model on the extracted core, main run, calibration bench
    * - largest predicted against simulated gain, held-out dies at their picked codes
      - at most 0.5 dB
-     - 0.296 dB
+     - 0.314 dB
      -
-     - 0.20 dB
+     - 0.19 dB
      - model on the extracted core, main run, calibration bench
    * - whole circuit in transient, gain at 1 GHz
      - at least 13 dB
-     - 20.29 dB
-     - 19.00 dB (ss_hot)
+     - 20.27 dB
+     - 18.95 dB (ss_hot)
      - 6.0 dB
      - extracted, main run, top bench
    * - mu, 10 MHz to 20 GHz, 25 codes
      - at least 1
-     - 1.198
-     - 1.179 (ss_hot)
+     - 1.1985
+     - 1.1785 (ss_hot)
      - 0.18
      - extracted, main run, stability bench
    * - start-up after a 1 us ramp
      - at most 5 us
-     - 1.46 us
-     - 2.21 us (ff_cold)
-     - 2.8 us
+     - 1.23 us
+     - 2.01 us (ss_cold)
+     - 3.0 us
      - extracted, main run, startup bench
    * - eisel_ctrl against its reference, RTL and gates, 2048 vectors (every word of the 11 input bits)
      - no failure
@@ -215,16 +215,28 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      -
      -
      - main run, flow bench (Icarus on 6_final.v)
-   * - IIP3 at 500 MHz (stretch)
+   * - IIP3 at 500 MHz (stretch), not met
      - at least -8 dBm
-     - -5.60 dBm
+     - -9.25 dBm
      -
-     - 2.4 dB
+     - -1.25 dB
+     - extracted, main run, iip3 bench
+   * - IM3 growth from -45 to -40 dBm a tone, where IIP3 is read (own row)
+     - 2.9 to 3.1 dB per dB
+     - 2.99 dB per dB
+     -
+     - 0.09 dB per dB
+     - extracted, main run, iip3 bench
+   * - IIP3 change when the 10 ps step is halved (own row)
+     - at most 0.1 dB
+     - 0.005 dB
+     -
+     - 0.095 dB
      - extracted, main run, iip3 bench
    * - drawn core alone, gain at 1 GHz
      - at least 13 dB
-     - 20.30 dB
-     - 19.03 dB (ss_hot)
+     - 20.28 dB
+     - 18.98 dB (ss_hot)
      - 6.0 dB
      - extracted, core run, core bench
    * - readings inside the training range (own row)
@@ -235,25 +247,25 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
      - main run, trim bench
    * - model gain error at the test condition with the picked code (own row)
      - at most 0.5 dB
-     - 0.039 dB
-     - 0.136 dB (tt, mismatch sample 8)
-     - 0.36 dB
+     - 0.023 dB
+     - 0.276 dB (ss_hot)
+     - 0.22 dB
      - model and extracted core, main run, trim bench
    * - NF target (own row)
      - at most 4.3 dB
-     - 2.97 dB
-     - 4.00 dB (ss_hot)
-     - 0.30 dB
+     - 2.99 dB
+     - 4.01 dB (ss_hot)
+     - 0.29 dB
      - extracted, main run, trim bench
    * - amplitude imbalance at 1 GHz (own row)
      - at most 1.5 dB
-     - 0.58 dB
-     - 1.09 dB (ss_hot)
-     - 0.41 dB
+     - 0.44 dB
+     - 1.38 dB (ff_cold)
+     - 0.12 dB
      - extracted, main run, trim bench
    * - phase error at 1 GHz (own row)
      - at most 10 degrees
-     - 7.0 degrees
+     - 6.9 degrees
      - 8.6 degrees (ss_cold)
      - 1.4 degrees
      - extracted, main run, trim bench
@@ -266,47 +278,49 @@ The figures come from ``signoff run signoff/eisel.toml`` (main run), ``signoff r
    * - bank ratio of each RF code to code 2, set through the logic (own row)
      - at most 2%
      - 0.23%
-     - 0.83% (ss_hot)
-     - 1.17%
+     - 0.84% (ss_hot)
+     - 1.16%
      - extracted, main run, top bench
    * - mu, 1 kHz to 10 MHz (own row)
      - at least 1
-     - 1.195
-     - 1.176 (ss_hot)
+     - 1.1948
+     - 1.1757 (ss_hot)
      - 0.18
      - extracted, main run, stability bench
    * - smallest loop phase margin, codes 0, 2, 4 (own row)
      - at least 45 degrees
-     - 70.9 degrees
-     - 65.8 degrees (ss_hot)
-     - 20.8 degrees
-     - schematic, schematic run, loops bench
+     - 63.2 degrees
+     - 56.5 degrees (ss_hot, the sensor's servo), nine corners
+     - 11.5 degrees
+     - schematic, schematic run, loops bench; on the extracted core the sensor's servo does not hold the row (see Stability)
    * - smallest margin above saturation, codes 0, 2, 4 (own row)
      - at least 0.1 V
-     - 0.195 V
-     - 0.112 V (ss_hot), 0.057 V at ff, 85 C, 1.98 V (open)
-     - -0.043 V
+     - 0.204 V
+     - 0.108 V (fs, -40 C, 1.62 V), nine corners
+     - 0.008 V
      - schematic, schematic run, headroom bench
    * - feedback bank step error at 1 GHz (own row)
      - at most 2%
      - 0.46%
-     - 1.02% (ss_cold)
+     - 1.02% (ss_cold), nine corners
      - 0.98%
      - schematic, schematic run, rf_bank bench
    * - current that SENSE_EN low leaves in the sensor, mirror and mux (own row)
      - at most 1 uA
-     - 0.032 uA
-     - 0.078 uA (ss_hot), 5.51 uA at ff, 85 C, 1.98 V (open)
-     - -4.51 uA
+     - 0.004 uA
+     - 0.382 uA (ff, 85 C, 1.98 V), nine corners
+     - 0.618 uA
      - schematic, schematic run, sensor bench
    * - largest sensor node error against its core node (own row)
      - at most 20 mV
-     - 9.0 mV
-     - 10.7 mV (ff_cold), 12.8 mV at ff, 85 C, 1.98 V
-     - 7.2 mV
+     - 13.6 mV
+     - 15.4 mV (sf, -40 C, 1.62 V), nine corners
+     - 4.6 mV
      - schematic, schematic run, sensor bench
 
-The network picks code 2 and 2 at tt, ss_hot and ff_cold and code 2 and 1 at ss_cold, and the top bench applies code 2 and 2 through the logic. The trim bench prints how far the readings sit inside the training range widened by its 1 mV margin (range_margin_mv): 19.5 mV at tt, 4.9 mV at ss_cold and 1.0 mV at ss_hot and ff_cold, whose readings are those of kit-corner dies of the training set (main run). The drawn core alone (core_gain row) gives 20.30, 21.63, 19.03 and 21.27 dB at tt, ss_cold, ss_hot and ff_cold with code 2 and 2.
+IIP3 is read where IM3 grows 3 dB for each dB of tone power: the iip3 bench drives two tones at 490 and 510 MHz, each at -40 dBm, and repeats the run 5 dB lower and at half the time step. It misses the stretch row, which gates nothing, and no change to the circuit has been made for it.
+
+The network picks code 2 and 2 at tt, ss_hot and ff_cold and code 2 and 1 at ss_cold, and code 2 and 2 at all eight mismatch samples. The top bench applies code 2 and 2 through the logic. The trim bench prints how far the readings sit inside the training range widened by its 1 mV margin (range_margin_mv): 19.9 mV at tt, 5.1 mV at ss_cold and 1.0 mV at ss_hot and ff_cold, whose readings are those of kit-corner dies of the training set (main run). The drawn core alone (core_gain row) gives 20.28, 21.60, 18.98 and 21.30 dB at tt, ss_cold, ss_hot and ff_cold with code 2 and 2.
 
 curves.png shows gain, NF and S11 against frequency at the four corners with the picked codes, on the extracted core (``make plots``). NF rises below 300 MHz, to 4.7 dB at 100 MHz at ss_hot. The NF rows are specified at 1 GHz.
 
@@ -315,7 +329,7 @@ curves.png shows gain, NF and S11 against frequency at the four corners with the
 Power
 -----
 
-The supply power with the sensor off, at the picked codes (trim bench on the extracted core in ``make plots`` at commit f24bb26), is 10.17 mW at tt, 8.56 mW at ss_cold, 9.02 mW at ss_hot and 11.63 mW at ff_cold, with IREF's own 100 uA counted at its pin voltage. It rose by 0.4 to 0.6 mW at each corner with the cascode bias servo (9.61 mW at tt before). Branch N carries 48 times I_BIAS, so each bias code step moves its current by 15%.
+The supply power with the sensor off, at the picked codes (trim bench on the extracted core, main run at commit 80a9644, and the same in ``make plots`` at commit f24bb26), is 10.17 mW at tt, 8.56 mW at ss_cold, 9.02 mW at ss_hot and 11.63 mW at ff_cold, with IREF's own 100 uA counted at its pin voltage. It rose by 0.4 to 0.6 mW at each corner with the cascode bias servo (9.61 mW at tt before). Branch N carries 48 times I_BIAS, so each bias code step moves its current by 15%.
 
 Calibration
 -----------
@@ -443,7 +457,9 @@ The trim bench lists each device's part of the noise factor at 1 GHz, in units o
 Stability
 ---------
 
-The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, and MPCO's gate for the cascode bias servo of the core and of the sensor, at the nine pairs of bias and RF codes 0, 2 and 4 with the sensor on. In ``signoff sim signoff/eisel_schematic.toml loops`` at the nine corners of the schematic configuration, the sensor's servo sets the smallest phase margin, 56.5 degrees at ss_hot, and the core's servo has at least 62.9 degrees (ss_hot). The branch N loops keep at least 65.7 degrees. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. On the extracted core at ss_cold (``signoff sim signoff/eisel.toml kick --corner ss_cold``, run once outside CI at commit 8288a1a) the slowest response settles within 1% of its peak in 53.8 ns. The same bench at ss_cold and ff_cold at commit 2f90d3a gave at most 54 ns, with at most two swings above 1%.
+The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, and MPCO's gate for the cascode bias servo of the core and of the sensor, at the nine pairs of bias and RF codes 0, 2 and 4 with the sensor on. In the schematic run at commit 80a9644, over the nine corners of the schematic configuration, the sensor's servo sets the smallest phase margin, 56.5 degrees at ss_hot, and the core's servo has at least 62.9 degrees (ss_hot). The branch N loops keep at least 65.7 degrees. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. On the extracted core at ss_cold (``signoff sim signoff/eisel.toml kick --corner ss_cold``, run once outside CI at commit 8288a1a) the slowest response settles within 1% of its peak in 53.8 ns. The same bench at ss_cold and ff_cold at commit 2f90d3a gave at most 54 ns, with at most two swings above 1%.
+
+The loops bench runs on the schematic. On the extracted core the sensor's servo fails the 45-degree row at tt and at ss_hot, and rings before it settles. The drawing's capacitance lands on the servo's high-impedance nodes (vce and vcd of the sensor's copy). In a run outside CI, with the loop broken at MPCO's gate as the loops bench breaks it, its phase margin was 41 degrees at tt and 38 degrees at ss_hot (the smallest over bias codes 0, 2 and 4) and 25 degrees at ss, 85 C, 1.98 V, with a gain margin of at least 15.6 dB, and a kick into VCP_S settled. That run's deck is not in the project. The sensor is read at DC, so the ringing does not reach the tester's readings. The core's servo holds the row on the extracted core (at least 63 degrees in the same run). The miss stands in signoff/pending.
 
 Sensor
 ------
@@ -610,7 +626,7 @@ The largest difference at these four corners is 14.0 mV (OUTP_S at ff_cold), and
 
 The off current is the average over the last 2 us of an 8 us transient in which SENSE_EN falls at 2 us, through 0 V sources in the sensor's supply pin, in its header line, in MPOFF's drain and in the VDD pins of the mirror and the mux. The sensor_off_current row counts the sensor's own pin and every VDD current of the mirror (whose header feeds the strings, and whose MPOFF holds VR_S) and of the mux. The table is from ``signoff sim signoff/eisel_schematic.toml sensor`` on the schematic at the nine corners of the schematic configuration, and the row's limit is 1 uA. At ff, 85 C and 1.98 V, 0.379 uA of the 0.382 uA is the sensor's own pin. An operating point there gives 0.08 uA (MP1_S and MPG_S), so most of the figure is MP1_S's leakage still charging P1_S and OUTN_S in the last 2 us. A small negative mux current is current that flows back out of the mux's VDD pin. Before the power-down was mended the count was 5.51 uA at that corner (design failures, section Sensor current with SENSE_EN low).
 
-The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corner's process and passives. The trim bench's readings in ``signoff run signoff/eisel.toml`` (extracted core) are:
+The tester reads the ten nodes through the mux into 1 Mohm and 10 pF at 27 C and 1.8 V, with each corner's process and passives and code 2 and 2. The trim bench's readings in the main run at commit 80a9644 (extracted core) are:
 
 .. list-table::
    :header-rows: 1
@@ -623,66 +639,66 @@ The tester reads the ten nodes through the mux at 27 C and 1.8 V with each corne
      - ff, high R (V)
    * - 0
      - RFIN_S
-     - 0.317
-     - 0.323
-     - 0.290
-     - 0.352
+     - 0.333
+     - 0.339
+     - 0.303
+     - 0.368
    * - 1
      - OUTP_S
-     - 1.629
-     - 1.627
-     - 1.644
-     - 1.611
+     - 1.617
+     - 1.614
+     - 1.631
+     - 1.599
    * - 2
      - OUTN_S
-     - 0.804
-     - 0.835
+     - 0.803
      - 0.834
-     - 0.769
+     - 0.834
+     - 0.768
    * - 3
      - N1_S
-     - 0.341
-     - 0.327
-     - 0.336
      - 0.347
+     - 0.332
+     - 0.344
+     - 0.352
    * - 4
      - P1_S
-     - 1.237
-     - 1.227
-     - 1.232
-     - 1.246
+     - 1.341
+     - 1.356
+     - 1.354
+     - 1.325
    * - 5
      - VBP_S
-     - 0.840
-     - 0.777
-     - 0.776
-     - 0.916
+     - 0.827
+     - 0.764
+     - 0.764
+     - 0.902
    * - 6
      - VBG_S
-     - 1.099
-     - 1.147
-     - 1.119
-     - 1.091
+     - 1.121
+     - 1.170
+     - 1.139
+     - 1.112
    * - 7
      - VCN_S
-     - 1.180
-     - 1.198
-     - 1.212
-     - 1.145
+     - 1.187
+     - 1.205
+     - 1.221
+     - 1.151
    * - 8
      - VCP_S
-     - 0.221
-     - 0.138
-     - 0.146
-     - 0.318
+     - 0.357
+     - 0.303
+     - 0.301
+     - 0.427
    * - 9
      - VR_S
-     - 0.740
-     - 0.664
-     - 0.691
-     - 0.801
+     - 0.727
+     - 0.651
+     - 0.679
+     - 0.787
 
-Each of these lies inside the training range that model/network.txt records for that reading, because the kit-corner dies of the calibration bench are the same dies at the same condition.
+Each reading lies inside the training range that model/network.txt records for it, widened by the 1 mV margin (readings_in_range is 1 at every corner). VCN_S sits on the range's edge at ss_hot and ff_cold, where range_margin_mv is 1.0 mV, because the kit-corner dies of the calibration bench are the same dies at the same condition.
 
 Headroom
 --------
@@ -755,7 +771,7 @@ eisel_core holds lna_core, rf_bank and replica_sensor in one Magic cell, 369.9 b
 - The sensor's devices and the core's bias devices share rows of their own kind (PMOS, NMOS, resistors of one width), in the core's orientation.
 - Only VSS taps the substrate. Ports are labelled on metal 2 in the top cell.
 
-The wiring moves the figures as follows at code 2 and 2, extracted (``signoff run signoff/eisel.toml``, where the network picks that code at the four corners) against the schematic with estimated wire loads (``signoff sim signoff/eisel_schematic.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0``, run with the nominal codes before the network was committed):
+The table below gives the wiring's effect on the earlier circuit, before the cascode bias servo, and has not been repeated on the present one. Every figure in it is from that circuit: extracted from the main run in ``.ci/run`` at commit 070024d, at code 2 and 2, against the schematic with estimated wire loads (``signoff sim signoff/eisel_schematic.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0``, run with the nominal codes before the network was committed). The present circuit's extracted figures are those of the Results table, where the amplitude imbalance reaches 1.38 dB at ff_cold, 0.12 dB inside its row.
 
 .. list-table::
    :header-rows: 1
@@ -791,7 +807,7 @@ The wiring moves the figures as follows at code 2 and 2, extracted (``signoff ru
      - 5.2 / 3.8
      - 8.2 / 6.2
 
-Each cell gives extracted / schematic. The wiring costs 0.24 to 0.50 dB of gain and 0.14 to 0.30 dB of NF, and it adds 1.4 to 2.2 degrees of phase error on OUTP, whose node sees R_P with the mixer. With the first drawing, removing capacitances one at a time put most of the gain loss on OUTP, outpi and the bottom plates of C1 and C2. The present drawing was split that way for the phase error only. COP is 2.8 pF against CON's 7.3 pF, so that its series reactance offsets that lag (see the design failures, section Output phase on the extracted core). The first drawing of the core, with the first-cut circuit, lost 1.7 to 2.0 dB of gain to its longer routes.
+Each cell gives extracted / schematic, both on the earlier circuit. There the wiring cost 0.24 to 0.50 dB of gain and 0.14 to 0.30 dB of NF, and it added 1.4 to 2.2 degrees of phase error on OUTP, whose node sees R_P with the mixer. With the first drawing, removing capacitances one at a time put most of the gain loss on OUTP, outpi and the bottom plates of C1 and C2. The present drawing was split that way for the phase error only. COP is 2.8 pF against CON's 7.3 pF, so that its series reactance offsets that lag (see the design failures, section Output phase on the extracted core). The first drawing of the core, with the first-cut circuit, lost 1.7 to 2.0 dB of gain to its longer routes.
 
 Known limits
 ------------
@@ -805,4 +821,6 @@ Known limits
 - The tester must hold IREF within 99 to 103 uA, much tighter than the operating +-10%, because the kit-corner dies of the training set lie on the edges of the training range.
 - A sensor node with a high source resistance reads low into the tester's 1 Mohm. It is systematic, because the benches read through the same load.
 - At ss and at sf with -40 C, VCP sits 27 and 7 mV above VSS, where MPCO is nearly off and RCS holds it, so the cascode bias has no range left below it there. The headroom row still holds at those corners (0.137 and 0.168 V).
+- IIP3 at 500 MHz is -9.25 dBm at tt, below the -8 dBm of the stretch row (Results).
+- On the extracted core the sensor's cascode bias servo has less than the 45 degrees of phase margin that its own row asks on the schematic, and rings before it settles (Stability).
 - The noise figure is an estimate from .noise. The mixer is modelled by its switches held on, each into a noiseless 1 kohm.

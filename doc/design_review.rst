@@ -421,3 +421,7 @@ The review of the plan to mend the circuit forced vcp from a source at the skewe
      - medium
      - Read at -40 dBm, growth checked at -45 dBm, step halved.
      - iip3_im3_growth and iip3_step rows; tests/test_benches.py
+   * - The datasheet named no meter load or RFIN block, printed pre-servo readings and results, and gave the servo margin from the schematic only.
+     - medium
+     - Both named; tables from the CI run; extracted miss listed.
+     - datasheet; signoff/pending

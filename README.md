@@ -18,42 +18,46 @@ The core is a noise-cancelling common-gate, common-source balun. Branch N is a c
 
 ## Results
 
-The rows marked f24bb26 come from runs at the circuit of commit f24bb26: the trim bench at the four locked corners in `make plots`, the calibration bench in `make model`, `make mismatch`, and `signoff sim signoff/eisel_schematic.toml` with the headroom, loops and sensor benches at the nine corners of the schematic configuration, all outside CI on this machine. The other rows are still from `signoff run signoff/eisel.toml` in `.ci/run` on a clean clone of commit 070024d, before the cascode bias servo and the power-down were built, with the core extracted from its layout (capacitance only, no wire resistance) and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). A `.ci/run` on a clean clone of f24bb26 met all 31 spec items of the main configuration, but its figures were not kept, and it stopped at the planted mux fault, whose patch no longer applied to the resized mux (see Status below). The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample.
+Every figure of the table comes from `.ci/run` on a clean clone of commit 80a9644, in which all three configurations ended SIGNOFF PASS. The main configuration (`signoff run signoff/eisel.toml`) has the core extracted from its layout (capacitance only, no wire resistance) and the mirror, mux and logic as schematics with estimated wire loads, at the four locked corners (tt at 1.8 V and 27 C; ss_cold at 1.62 V, -40 C, high R and C; ss_hot at 1.62 V, 85 C, low R and C; ff_cold at 1.98 V, -40 C, high R and C). The schematic configuration runs at those four and at five more (the kit's fs and sf files at -40 C and 85 C with 1.62 V, and ff at 85 C and 1.98 V). The trim bench applies the code that the committed calibration network (model/network.txt) picks from the sensor's readings at each corner and mismatch sample.
 
 | row | limit | tt | worst over the corners | source |
 |---|---|---|---|---|
-| transducer gain at 1 GHz | at least 13 dB | 20.28 dB | 18.96 dB (ss_hot) | extracted, trim bench, f24bb26 |
-| NF at 1 GHz, from .noise | at most 5 dB | 2.99 dB | 4.01 dB (ss_hot) | extracted, trim bench, f24bb26 |
-| S11, 0.1 to 1 GHz | at most -7 dB | -20.8 dB | -14.3 dB (ff_cold) | extracted, trim bench, f24bb26 |
-| power, sensor off | at most 20 mW | 10.17 mW | 11.63 mW (ff_cold) | extracted, trim bench, f24bb26 |
-| gain, NF, S11 over 8 mismatch samples (worst) | as above | 20.12 dB, 3.02 dB, -19.7 dB | | extracted, trim bench |
-| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.151 | | model, calibration bench, f24bb26 (make model) |
-| held-out dies that also pass with the picked code | at least 90% | 100% | | model, calibration bench, f24bb26 (make model) |
-| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.314 dB | | model, calibration bench, f24bb26 (make model) |
-| whole circuit in transient, gain at 1 GHz | at least 13 dB | 20.29 dB | 19.00 dB (ss_hot) | extracted, top bench |
-| stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.199 | 1.179 (ss_hot) | extracted, stability bench |
-| start-up after a 1 us ramp | at most 5 us | 1.46 us | 2.21 us (ff_cold) | extracted, startup bench |
-| IIP3 at 500 MHz (stretch) | at least -8 dBm | -5.60 dBm | | extracted, iip3 bench |
-| drawn core alone, gain at 1 GHz | at least 13 dB | 20.30 dB | 19.03 dB (ss_hot) | extracted, core bench (`signoff run signoff/eisel_core.toml`) |
+| transducer gain at 1 GHz | at least 13 dB | 20.28 dB | 18.96 dB (ss_hot) | extracted, trim bench |
+| NF at 1 GHz, from .noise | at most 5 dB | 2.99 dB | 4.01 dB (ss_hot) | extracted, trim bench |
+| S11, 0.1 to 1 GHz | at most -7 dB | -20.8 dB | -14.3 dB (ff_cold) | extracted, trim bench |
+| power, sensor off | at most 20 mW | 10.17 mW | 11.63 mW (ff_cold) | extracted, trim bench |
+| gain, NF, S11 over 8 mismatch samples (worst) | as above | 20.15 dB, 3.03 dB, -18.8 dB | | extracted, trim bench |
+| gain-prediction FoM, 60 held-out dies at 25 codes | at most 0.5 | 0.151 | | model, calibration bench |
+| held-out dies that also pass with the picked code | at least 90% | 100% | | model, calibration bench |
+| largest predicted against simulated gain, held-out dies at their picked codes | at most 0.5 dB | 0.314 dB | | model, calibration bench |
+| whole circuit in transient, gain at 1 GHz | at least 13 dB | 20.27 dB | 18.95 dB (ss_hot) | extracted, top bench |
+| stability, mu from 10 MHz to 20 GHz, 25 codes | at least 1 | 1.1985 | 1.1785 (ss_hot) | extracted, stability bench |
+| start-up after a 1 us ramp | at most 5 us | 1.23 us | 2.01 us (ss_cold) | extracted, startup bench |
+| IIP3 at 500 MHz (stretch), not met | at least -8 dBm | -9.25 dBm | | extracted, iip3 bench |
+| IM3 growth from -45 to -40 dBm a tone, where IIP3 is read (own row) | 2.9 to 3.1 dB per dB | 2.99 dB per dB | | extracted, iip3 bench |
+| IIP3 change when the 10 ps step is halved (own row) | at most 0.1 dB | 0.005 dB | | extracted, iip3 bench |
+| drawn core alone, gain at 1 GHz | at least 13 dB | 20.28 dB | 18.98 dB (ss_hot) | extracted, core bench (`signoff run signoff/eisel_core.toml`) |
 | readings inside the training range (own rows) | 1 at every corner and sample | 1 | 1 | extracted, trim bench |
-| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.023 dB | 0.335 dB (tt, mismatch sample 96 of make mismatch) | model and extracted, trim bench, f24bb26 |
-| NF target (own row) | at most 4.3 dB | 2.99 dB | 4.01 dB (ss_hot) | extracted, trim bench, f24bb26 |
-| output amplitude imbalance at 1 GHz (own row) | at most 1.5 dB | 0.44 dB | 1.38 dB (ff_cold) | extracted, trim bench, f24bb26 |
-| output phase error at 1 GHz (own row) | at most 10 degrees | 6.9 degrees | 8.6 degrees (ss_cold) | extracted, trim bench, f24bb26 |
+| model gain error at the test condition, picked code (own rows) | at most 0.5 dB | 0.023 dB | 0.276 dB (ss_hot) | model and extracted, trim bench |
+| NF target (own row) | at most 4.3 dB | 2.99 dB | 4.01 dB (ss_hot) | extracted, trim bench |
+| output amplitude imbalance at 1 GHz (own row) | at most 1.5 dB | 0.44 dB | 1.38 dB (ff_cold) | extracted, trim bench |
+| output phase error at 1 GHz (own row) | at most 10 degrees | 6.9 degrees | 8.6 degrees (ss_cold) | extracted, trim bench |
 | feedback trim direction through the logic (own row) | span at least 1.5 | 1.86 | 1.85 (ss_hot) | extracted, top bench |
-| feedback bank ratio of each RF code to code 2 through the logic (own row) | at most 2% | 0.23% | 0.83% (ss_hot) | extracted, top bench |
-| stability, mu from 1 kHz to 10 MHz (own row) | at least 1 | 1.195 | 1.176 (ss_hot) | extracted, stability bench |
-| smallest loop phase margin, codes 0, 2, 4, with the cascode bias servos (own row) | at least 45 degrees | 63.2 degrees | 56.5 degrees (ss_hot, the sensor's servo), nine corners | schematic, loops bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
-| smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.204 V | 0.108 V (fs, -40 C, 1.62 V), nine corners | schematic, headroom bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
-| feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold) | schematic, rf_bank bench |
-| current that SENSE_EN low leaves in the sensor, mirror and mux (own row) | at most 1 uA | 0.004 uA | 0.382 uA (ff, 85 C, 1.98 V), nine corners | schematic, sensor bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
-| sensor node against its core node (own row) | at most 20 mV | 13.6 mV | 15.4 mV (sf, -40 C, 1.62 V), nine corners | schematic, sensor bench, signoff run signoff/eisel_schematic.toml at 3ceff56 |
+| feedback bank ratio of each RF code to code 2 through the logic (own row) | at most 2% | 0.23% | 0.84% (ss_hot) | extracted, top bench |
+| stability, mu from 1 kHz to 10 MHz (own row) | at least 1 | 1.1948 | 1.1757 (ss_hot) | extracted, stability bench |
+| smallest loop phase margin, codes 0, 2, 4, with the cascode bias servos (own row) | at least 45 degrees | 63.2 degrees | 56.5 degrees (ss_hot, the sensor's servo), nine corners | schematic, loops bench (`signoff run signoff/eisel_schematic.toml`); on the extracted core the sensor's servo does not hold the row (below) |
+| smallest margin above saturation, codes 0, 2, 4 (own row) | at least 0.1 V | 0.204 V | 0.108 V (fs, -40 C, 1.62 V), nine corners | schematic, headroom bench |
+| feedback bank step error at 1 GHz (own row) | at most 2% | 0.46% | 1.02% (ss_cold), nine corners | schematic, rf_bank bench |
+| current that SENSE_EN low leaves in the sensor, mirror and mux (own row) | at most 1 uA | 0.004 uA | 0.382 uA (ff, 85 C, 1.98 V), nine corners | schematic, sensor bench |
+| sensor node against its core node (own row) | at most 20 mV | 13.6 mV | 15.4 mV (sf, -40 C, 1.62 V), nine corners | schematic, sensor bench |
 | eisel_ctrl against its reference, RTL and gate netlist, 2048 vectors (every word of the 11 input bits) | no failure | 0 failures | | logic bench, Icarus |
 | output bits still unknown once the inputs are driven, RTL and gate netlist | none | 0 | | logic bench, Icarus |
 | eisel_ctrl routed, detailed-route DRC violations | 0 | 0 | | flow bench (`signoff sim signoff/eisel.toml flow --corner tt`) |
 | eisel_ctrl worst setup or hold slack at ss_n40C_1v60 Liberty, 5% derate | at least 0 ns | 0.638 ns (hold) | | flow bench |
 | eisel_ctrl worst setup or hold slack at ff_n40C_1v95 Liberty, 5% derate | at least 0 ns | 0.223 ns (hold) | | flow bench |
 | routed eisel_ctrl (6_final.v) against its reference, and its unknown outputs after reset (own rows) | none | 0, 0 | | flow bench, Icarus |
+
+IIP3 is read where IM3 grows 3 dB for each dB of tone power, with two tones at 490 and 510 MHz of -40 dBm each, and misses the stretch row, which gates nothing. The loops bench runs on the schematic. On the extracted core the sensor's cascode bias servo fails the 45-degree row at tt and at ss_hot, and rings before it settles, while the core's servo holds the row (datasheet, section Stability, and signoff/pending).
 
 The drawn core is 369.9 by 519.4 um. Sign-off finds zero DRC errors in Magic's rules and KLayout's deck, but runs neither the antenna rules nor the density rules on it, and its LVS matches (doc/layout.png). Its extraction, on which every extracted figure of the table rests, is capacitance only, with no wire resistance. The datasheet (doc/datasheet.rst) has the pins, codes, the test procedure, every row with its margin and source, the calibration network's figures, the trim map over 25 codes on the extracted core (doc/trim_map.csv), 100 mismatch samples (doc/mismatch.csv), the process spread over 30 dies (doc/spread.csv), the sensor beside the core, the noise budget and the headroom. The plots are doc/curves.png (gain, NF and S11 at the four corners), doc/trim_map.png, doc/calibration.png (predicted against simulated gain, pass ratios) and doc/layout.png. The open items stand in signoff/pending, which CI prints.
 
@@ -90,11 +94,11 @@ The calibration bench is the longest part of CI. Its cost was measured die by di
 | 60 held-out | 25 | 65.6 s | 4041 |
 | 500 training and 15 kit-corner | 5 | 24.8 s | 13114 |
 
-The two medians fit about 15 s for the netlist and the ten operating points of the readout and about 2 s for each code (two operating points, a 21-point AC sweep and one noise point). The whole bench took 2870 s of wall time. Since the cascode bias servo went in, most operating points fail direct Newton iteration and converge by gmin stepping, which made a die about 1.5 times dearer on one idle core even with ``.option noopiter`` (design failures, section Operating points twice as slow with the new cascode bias), and six workers share the memory bandwidth. On two cores the same 17155 worker-seconds would take about 140 minutes, over the bench's 90-minute limit in signoff/eisel.toml, so CI now needs more cores than two. That was not run on two cores.
+The two medians fit about 15 s for the netlist and the ten operating points of the readout and about 2 s for each code (two operating points, a 21-point AC sweep and one noise point). The whole bench took 2870 s of wall time. Since the cascode bias servo went in, most operating points fail direct Newton iteration and converge by gmin stepping, which made a die about 1.5 times dearer on one idle core even with ``.option noopiter`` (design failures, section Operating points twice as slow with the new cascode bias), and six workers share the memory bandwidth. On two cores those 17155 worker-seconds would take about 140 minutes, over the bench's 90-minute limit in signoff/eisel.toml. In the CI run at commit 80a9644 (8 workers) the same bench took 1091 s of wall time, with medians of 9.6 s (five codes) and 61.3 s (25 codes), 8708 worker-seconds in all, about half of make model's, so on two cores its dies alone would take about 73 minutes. Neither was run on two cores, so whether CI holds the limit there is not known.
 
 ### Status
 
-`.ci/run` on a clean clone of commit f24bb26 with an empty HOME (next to ../shared, so the lock was compared) took 2820 s on this machine's 8 cores. It installed the packages into .venv, built everything, passed 554 tests, and in `signoff run signoff/eisel.toml` passed the lock and all 31 spec items, and then failed the faults check, because the planted mux fault's patch no longer applied to the resized mux. Being the first configuration, its failure stopped the script. Commit 3ceff56 rebuilt the patch. The drawn-core and schematic configurations were then run alone on that clone at 3ceff56, and both ended SIGNOFF PASS, the schematic one with all five of its rows met at nine corners. The main configuration's faults check was not rerun, because its clean run repeats the whole 47-minute main run, so `.ci/run` as a whole has not yet passed on these commits.
+`.ci/run` on a clean clone of commit 80a9644 with an empty HOME (next to ../shared, so the lock was compared) took 1289 s on this machine's 8 cores. It installed the packages into .venv, built everything and passed 559 tests. `signoff run signoff/eisel.toml` passed the lock, all 33 spec items and its three planted faults, and printed the IIP3 stretch row as missed. `signoff run signoff/eisel_core.toml` passed the lock, extraction, LVS, DRC, its three spec items (the core gain and resistor_sizes rows among them) and both planted faults. `signoff run signoff/eisel_schematic.toml` met its five rows at nine corners. All three ended SIGNOFF PASS.
 
 Runs outside CI, whose results are committed:
 
@@ -168,4 +172,4 @@ In the run at commit f24bb26, over the eleven crossings, gain is 18.7 to 20.8 dB
 
 ## Not done yet
 
-Every row of the specification is built. The open items stand in signoff/pending: the balance crossing at fast and cold with low passives, the model's gain error and the balance at two of the eight IREF pairings, and the tool row for LVS, which passes a resistor drawn in another count of units or within 1% of its length (the resistor_sizes row of the drawn core stands in). The drawn core is the present table-driven script with the new devices added, and its redraw is the next step.
+Every row of the specification is built. The open items stand in signoff/pending: the IIP3 stretch row (-9.25 dBm against -8 dBm), the sensor's cascode bias servo on the extracted core (under 45 degrees of phase margin at tt and ss_hot), the balance crossing at fast and cold with low passives, the model's gain error and the balance at two of the eight IREF pairings, and the tool row for LVS, which passes a resistor drawn in another count of units or within 1% of its length (the resistor_sizes row of the drawn core stands in). The drawn core is the present table-driven script with the new devices added, and its redraw is the next step.
