@@ -1,5 +1,4 @@
 import csv
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,14 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import trim
-from eisel import dies, model, session, top
+from eisel import bench, dies, model, session, top
 
 TRAINING_SEEDS = range(11001, 11501)
 HELD_OUT_SEEDS = range(12001, 12061)
 KIT_DIES = [(fet, passive) for fet in ("tt", "ss", "ff", "fs", "sf") for passive in ("nom", "high", "low")]
 NETWORK_SEED = 1
 # the cores this process may run on, so a run under taskset keeps to them
-WORKERS = int(os.environ.get("EISEL_WORKERS", str(len(os.sched_getaffinity(0)))))
+WORKERS = bench.workers()
 GENERATOR = "make model: benches/calibration.py through signoff sim at tt, fitted by eisel/model.py"
 
 

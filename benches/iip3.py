@@ -1,4 +1,3 @@
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,22 +42,21 @@ def two_tones(corner, name, level_dbm, step_s):
 
 def main():
     corner = top.corner_from_environment()
-    workers = min(len(RUNS), int(os.environ.get("EISEL_WORKERS", str(len(os.sched_getaffinity(0))))))
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(min(len(RUNS), bench.workers())) as pool:
         futures = {name: pool.submit(two_tones, corner, name, *settings) for name, settings in RUNS.items()}
         records = {name: future.result() for name, future in futures.items()}
 
     fundamental, products = records["level"]
     iip3 = twotone.iip3_dbm(LEVEL_DBM, fundamental, products)
     figures = {
-        "fundamental_mv": float(fundamental.mean() * 1e3),
-        "im3_uv": float(products.mean() * 1e6),
+        "fundamental_mv": fundamental.mean() * 1e3,
+        "im3_uv": products.mean() * 1e6,
         "iip3_dbm": iip3,
         "iip3_lower_level_dbm": twotone.iip3_dbm(LOWER_LEVEL_DBM, *records["lower_level"]),
         "im3_growth": twotone.im3_growth(LEVEL_DBM, products, LOWER_LEVEL_DBM, records["lower_level"][1]),
         "iip3_half_step_change_db": abs(twotone.iip3_dbm(LEVEL_DBM, *records["half_step"]) - iip3),
     }
-    print("\n".join(bench.figure_lines({name: float(value) for name, value in figures.items()})))
+    print("\n".join(bench.figure_lines(figures)))
 
 
 if __name__ == "__main__":

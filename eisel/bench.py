@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -8,6 +9,11 @@ from eisel import noise, rf, top
 REPORT_HZ = 1e9
 BAND_HZ = (1e8, 1e9)
 SLACK = 1e-3  # relative, for a sweep point to count as a named frequency
+
+
+def workers():
+    """EISEL_WORKERS, or else every core that this process may run on."""
+    return int(os.environ.get("EISEL_WORKERS", str(len(os.sched_getaffinity(0)))))
 
 
 def finite_axis(frequency):
