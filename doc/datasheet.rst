@@ -459,7 +459,7 @@ Stability
 
 The stability bench terminates RFIN in 50 ohm and both outputs in the mixer load, drives RFIN, OUTP and OUTN one at a time from 1 kHz to 20 GHz, and forms the differential two-port at all 25 codes (mu above). The loops bench (schematic) splits branch N's output for the gm-boost loop through C3, the feedback bank loop and MN1's self-bias loop through RB1, and MPCO's gate for the cascode bias servo of the core and of the sensor, at the nine pairs of bias and RF codes 0, 2 and 4 with the sensor on. In the schematic run at commit 80a9644, over the nine corners of the schematic configuration, the sensor's servo sets the smallest phase margin, 56.5 degrees at ss_hot, and the core's servo has at least 62.9 degrees (ss_hot). The branch N loops keep at least 65.7 degrees. The kick bench puts a short current pulse into RFIN and into OUTN at codes 0 and 4. On the extracted core at ss_cold (``signoff sim signoff/eisel.toml kick --corner ss_cold``, run once outside CI at commit 8288a1a) the slowest response settles within 1% of its peak in 53.8 ns. The same bench at ss_cold and ff_cold at commit 2f90d3a gave at most 54 ns, with at most two swings above 1%.
 
-The loops bench runs on the schematic. On the extracted core the sensor's servo fails the 45-degree row at tt and at ss_hot, and rings before it settles. The drawing's capacitance lands on the servo's high-impedance nodes (vce and vcd of the sensor's copy). In a run outside CI, with the loop broken at MPCO's gate as the loops bench breaks it, its phase margin was 41 degrees at tt and 38 degrees at ss_hot (the smallest over bias codes 0, 2 and 4) and 25 degrees at ss, 85 C, 1.98 V, with a gain margin of at least 15.6 dB, and a kick into VCP_S settled. That run's deck is not in the project. The sensor is read at DC, so the ringing does not reach the tester's readings. The core's servo holds the row on the extracted core (at least 63 degrees in the same run). The miss stands in signoff/pending.
+On the extracted core the sensor's servo fails the 45-degree row at tt and at ss_hot, and rings before it settles. The drawing's capacitance lands on the servo's high-impedance nodes (vce and vcd of the sensor's copy). In a run outside CI, with the loop broken at MPCO's gate as the loops bench breaks it, its phase margin was 41 degrees at tt and 38 degrees at ss_hot (the smallest over bias codes 0, 2 and 4) and 25 degrees at ss, 85 C, 1.98 V, with a gain margin of at least 15.6 dB, and a kick into VCP_S settled. That run's deck is not in the project. The sensor is read at DC, so the ringing does not reach the tester's readings. The core's servo holds the row on the extracted core (at least 63 degrees in the same run). The miss stands in signoff/pending.
 
 Sensor
 ------
